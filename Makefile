@@ -14,6 +14,7 @@ unit:
 	$(PYTHON) -m unittest discover -s tests -t .
 
 signoff:
+	@echo "open items (signoff/pending):"; cat signoff/pending; echo
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \
