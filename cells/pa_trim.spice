@@ -1,5 +1,5 @@
 * ------------------------------------------------------------------------------
-* pa_trim.spice : drain shunt capacitance, fixed part and 3-bit bank
+* pa_trim.spice : drain shunt capacitance, 3-bit MIM bank
 * ------------------------------------------------------------------------------
 * Each unit is a 4 um MIM in series with its own 5 V NMOS to vss. An off unit
 * still adds its MIM in series with the NMOS drain capacitance. The bottom

@@ -373,3 +373,36 @@ class CommandTest(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+# ------------------------------------------------------------------------------
+# Network netlists against the design point
+# ------------------------------------------------------------------------------
+
+class NetlistTest(unittest.TestCase):
+
+    ELEMENTS = {
+        "L1": ("feed.spice", "L1"), "RP_L1": ("feed.spice", "RP1"),
+        "L2": ("tank.spice", "L2"), "RS_L2": ("tank.spice", "RS2"),
+        "C2": ("tank.spice", "C2"), "RS_C2": ("tank.spice", "RC2"),
+        "CM": ("lmatch.spice", "CM"), "RS_CM": ("lmatch.spice", "RCM"),
+        "LM": ("lmatch.spice", "LM"), "RS_LM": ("lmatch.spice", "RLM"),
+    }
+    SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
+
+    def value(self, file_name, element):
+        folder = os.path.join(os.path.dirname(__file__), "..", "network")
+        with open(os.path.join(folder, file_name)) as netlist:
+            for line in netlist:
+                fields = line.split()
+                if fields and fields[0] == element:
+                    text = fields[3]
+                    scale = self.SCALE.get(text[-1], 1.0)
+                    return float(text[:-1] if text[-1] in self.SCALE else text) * scale
+        self.fail(f"{element} is missing from {file_name}")
+
+    def test_netlists_hold_the_design_values(self):
+        values = network.spice_parameters(POINT)
+        for name, (file_name, element) in self.ELEMENTS.items():
+            with self.subTest(name=name):
+                self.assertAlmostEqual(self.value(file_name, element) / values[name], 1.0, delta=1e-3)

@@ -274,7 +274,8 @@ def main(argv=None):
 
     try:
         supply, temperature = corner_conditions(arguments)
-        work = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
+        work = pathlib.Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "trim"))
+        work.mkdir(parents=True, exist_ok=True)
         deck = work / f"{arguments.bench}.sp"
         deck.write_text(deck_text(arguments.process))
         log = arguments.log or work / f"{arguments.bench}.ngspice.log"
