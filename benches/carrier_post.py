@@ -10,12 +10,7 @@ import sys
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "trim"))
 
 import measure
-
-CARRIER = 403.5e6
-PERIOD = 1.0 / CARRIER
-WINDOW_START = 25 * PERIOD
-WINDOW_CYCLES = 10
-LOAD_RESISTANCE = 50.0
+from trim import CARRIER, LOAD_RESISTANCE, WINDOW_CYCLES, WINDOW_START
 
 
 def main():
