@@ -371,9 +371,6 @@ class CommandTest(unittest.TestCase):
             self.assertIn(heading, text)
 
 
-if __name__ == "__main__":
-    unittest.main()
-
 
 # ------------------------------------------------------------------------------
 # Network netlists against the design point
@@ -406,3 +403,7 @@ class NetlistTest(unittest.TestCase):
         for name, (file_name, element) in self.ELEMENTS.items():
             with self.subTest(name=name):
                 self.assertAlmostEqual(self.value(file_name, element) / values[name], 1.0, delta=1e-3)
+
+
+if __name__ == "__main__":
+    unittest.main()
