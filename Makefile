@@ -30,9 +30,10 @@ signoff: layout
 		signoff run $$config || exit 1; \
 	done
 
-# production trim at tt, 1.8 V and 25 C, with its code table
-trim:
-	$(PYTHON) trim/trim.py --bench trim --process tt
+# production trim at tt, 1.8 V and 25 C, on the extracted macro with its wiring
+trim: layout
+	signoff extract signoff/ocotillo_pa_macro.toml ocotillo_pa --out build/trim/extract --to build/trim
+	$(PYTHON) trim/trim.py --bench trim --process tt --macro build/trim/ocotillo_pa.spice
 
 # design point and budget tables from the class-E equations
 design:

@@ -194,6 +194,28 @@ class SetUpTest(unittest.TestCase):
                 with self.assertRaises(trim.TrimError):
                     trim.deck_text("tt")
 
+    def test_extracted_macro_replaces_the_cells(self):
+        with tempfile.TemporaryDirectory() as folder:
+            macro = pathlib.Path(folder) / "ocotillo_pa.spice"
+            macro.write_text(".subckt ocotillo_pa rf_in en sleep trim0 trim1 trim2 drain vdd_buf vdd_drv vss\n.ends\n")
+            for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+                os.environ.pop(name, None)
+            deck = trim.deck_text("tt", macro)
+            self.assertIn(".subckt ocotillo_pa ", deck)
+            self.assertNotIn("cells/ocotillo_pa.spice", deck)
+            self.assertNotIn(".subckt pa_driver ", deck)
+
+    def test_macro_without_its_subcircuit_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            macro = pathlib.Path(folder) / "ocotillo_pa.spice"
+            macro.write_text(".subckt pa_trim drain trim0 trim1 trim2 vdd vss\n.ends\n")
+            for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+                os.environ.pop(name, None)
+            with self.assertRaises(trim.TrimError):
+                trim.deck_text("tt", macro)
+            with self.assertRaises(trim.TrimError):
+                trim.deck_text("tt", pathlib.Path(folder) / "missing.spice")
+
     def test_wrong_kit_fails(self):
         with mock.patch.dict(os.environ, {"PDK_ROOT": "/nokit"}):
             for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):

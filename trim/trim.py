@@ -47,8 +47,9 @@ SLEEP_CYCLE = 16
 SLEEP_PHASES = (0.25, 0.75)
 SLEEP_STOP = 70e-9
 
+TOP_NETLIST = "cells/ocotillo_pa.spice"
 INCLUDES = (
-    "cells/ocotillo_pa.spice",
+    TOP_NETLIST,
     "network/feed.spice",
     "network/pad.spice",
     "network/tank.spice",
@@ -85,24 +86,36 @@ def own_header(process):
     return f".lib {library} {process}\n.param vdd={SEARCH_SUPPLY:g}\n"
 
 
-def deck_text(process):
-    """Deck for one sample, from signoff's header and cells when it runs us."""
+def deck_text(process, macro=None):
+    """Deck for one sample, from signoff's header and cells when it runs us.
+
+    Outside signoff the leaf cells are the schematics, or macro names one
+    extracted netlist of the whole drawn macro, wiring included.
+    """
     header_path = os.environ.get("SIGNOFF_HEADER")
     netlist_path = os.environ.get("SIGNOFF_NETLIST")
     if bool(header_path) != bool(netlist_path):
         raise TrimError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set together")
+    if header_path and macro:
+        raise TrimError("an extracted macro is for runs outside signoff, which supplies its own cells")
+    includes = INCLUDES
     if header_path:
         header = read_text(header_path, "model header")
         cells = read_text(netlist_path, "cell netlist")
+    elif macro:
+        header = own_header(process)
+        cells = read_text(macro, "extracted macro")
+        includes = tuple(path for path in INCLUDES if path != TOP_NETLIST)
     else:
         header = own_header(process)
         cells = "".join(read_text(ROOT / "cells" / f"{cell}.spice", "cell") for cell in LEAF_CELLS)
-    for cell in LEAF_CELLS:
+    needed = ("ocotillo_pa",) if macro else LEAF_CELLS
+    for cell in needed:
         if f".subckt {cell} " not in cells.lower():
             raise TrimError(f"the cell netlist has no subcircuit {cell}")
 
     lines = ["ocotillo_pa trim search", header, cells]
-    lines += [f".include {ROOT / path}" for path in INCLUDES]
+    lines += [f".include {ROOT / path}" for path in includes]
 
     # search conditions follow the header and override its own
     lines += [f".temp {SEARCH_TEMPERATURE:g}", ".end"]
@@ -197,25 +210,27 @@ def best_code(table):
     return max(CODES, key=lambda code: (table[code]["overall_eff_pct"], -abs(code - 3.5)))
 
 
-def print_table(table, chosen):
-    print(f"* code search at {SEARCH_SUPPLY:g} V and {SEARCH_TEMPERATURE:g} C")
-    print("*  code   overall %   drain %   pout dBm   total mW   turn-on V   turn-on/VDD   peak V   min V")
-    for code in CODES:
-        row = table[code]
-        mark = "  <" if code == chosen else ""
-        print(f"*  {code:4d}   {row['overall_eff_pct']:9.3f}   {row['drain_eff_pct']:7.3f}"
-              f"   {row['pout_dbm']:8.3f}   {row['total_mw']:8.3f}   {row['turn_on_v']:9.3f}"
-              f"   {row['zvs_ratio']:11.3f}   {row['drain_peak_v']:6.3f}   {row['drain_min_v']:5.2f}{mark}")
+TABLE_HEADER = "*  code   overall %   drain %   pout dBm   total mW   turn-on V   turn-on/VDD   peak V   min V"
+
+
+def table_row(code, row):
+    return (f"*  {code:4d}   {row['overall_eff_pct']:9.3f}   {row['drain_eff_pct']:7.3f}"
+            f"   {row['pout_dbm']:8.3f}   {row['total_mw']:8.3f}   {row['turn_on_v']:9.3f}"
+            f"   {row['zvs_ratio']:11.3f}   {row['drain_peak_v']:6.3f}   {row['drain_min_v']:5.2f}")
 
 
 def search(bench, cext):
+    """Eight-code sweep at the search conditions, each row printed as it is measured."""
+    print(f"* code search at {SEARCH_SUPPLY:g} V and {SEARCH_TEMPERATURE:g} C", flush=True)
+    print(TABLE_HEADER, flush=True)
     table = {}
     for code in CODES:
         record = bench.run(SEARCH_SUPPLY, SEARCH_TEMPERATURE, STOP_TIME, load=0, cycles=1e9, stuck=0,
                            cext=cext, **code_bits(code), **bursts(1))
         table[code] = figures(record)
+        print(table_row(code, table[code]), flush=True)
     chosen = best_code(table)
-    print_table(table, chosen)
+    print(f"* chosen code {chosen}, highest overall efficiency at the search conditions", flush=True)
     print(f"search_vdd_v = {SEARCH_SUPPLY:g}")
     print(f"search_temp_c = {SEARCH_TEMPERATURE:g}")
     return chosen, table
@@ -313,6 +328,7 @@ def main(argv=None):
     parser.add_argument("--vdd", type=float, default=SEARCH_SUPPLY, help="measurement supply outside signoff")
     parser.add_argument("--temp", type=float, default=SEARCH_TEMPERATURE, help="measurement temperature outside signoff")
     parser.add_argument("--cext-ff", type=float, default=100.0, help="external drain capacitance, fF")
+    parser.add_argument("--macro", help="extracted netlist of the drawn macro, in place of the schematic cells")
     parser.add_argument("--log", help="ngspice log file")
     arguments = parser.parse_args(argv)
 
@@ -321,7 +337,7 @@ def main(argv=None):
         work = pathlib.Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "trim"))
         work.mkdir(parents=True, exist_ok=True)
         deck = work / f"{arguments.bench}.sp"
-        deck.write_text(deck_text(arguments.process))
+        deck.write_text(deck_text(arguments.process, arguments.macro))
         log = arguments.log or work / f"{arguments.bench}.ngspice.log"
         with simulator.Simulator(log_path=log) as sim:
             sim.load(deck)
