@@ -5,7 +5,7 @@
 PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: test unit signoff layout pictures trim design crossings
+.PHONY: test unit signoff layout pictures trim design crossings logic flow
 
 # unit tests, then every sign-off configuration on the drawn layouts
 test: unit signoff
@@ -23,7 +23,12 @@ layout: $(CELLS:%=build/layout/%.gds)
 # layout pictures for the datasheet, drawn from the GDS
 pictures: $(CELLS:%=doc/layout_%.png)
 
-signoff: layout
+# controller for the burst bench, run by ngspice through d_cosim
+build/rtl/pa_ctrl.vvp: rtl/pa_ctrl.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ $<
+
+signoff: layout build/rtl/pa_ctrl.vvp
 	@echo "open items (signoff/pending):"; cat signoff/pending; echo
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
@@ -34,6 +39,13 @@ signoff: layout
 trim: layout
 	signoff extract signoff/ocotillo_pa_macro.toml ocotillo_pa --out build/trim/extract --to build/trim
 	$(PYTHON) trim/trim.py --bench trim --process tt --macro build/trim/ocotillo_pa.spice
+
+# controller bench and reset test, and its flow to a routed block
+logic:
+	$(PYTHON) tb/logic.py
+
+flow:
+	$(PYTHON) flow/run.py
 
 # design point and budget tables from the class-E equations
 design:

@@ -16,12 +16,13 @@ set num_threads=1
 * code 4, one burst from 5 ns
 alterparam b2=1
 reset
-save v(out) v(en)
+save v(out) v(en) v(drain) v(xpa.gate)
 tran 5p 87.98n 0 5p
 
-* the post step takes the fundamental over whole cycles
+* the post step takes the fundamental over whole cycles, and the datasheet
+* draws one cycle of drain and gate from the same record
 set wr_singlescale
 set wr_vecnames
-wrdata carrier.dat v(out) v(en)
+wrdata carrier.dat v(out) v(en) v(drain) v(xpa.gate)
 .endc
 .end

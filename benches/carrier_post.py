@@ -16,7 +16,7 @@ from trim import CARRIER, LOAD_RESISTANCE, WINDOW_CYCLES, WINDOW_START
 def main():
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        record = measure.read_wrdata(folder / "carrier.dat", ["v(out)", "v(en)"])
+        record = measure.read_wrdata(folder / "carrier.dat", ["v(out)", "v(en)", "v(drain)", "v(xpa.gate)"])
         power = measure.fundamental_power(record["time"], record["v(out)"], LOAD_RESISTANCE, CARRIER,
                                           WINDOW_START, WINDOW_CYCLES)
     except measure.MeasurementError as error:

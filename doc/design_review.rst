@@ -131,3 +131,65 @@ The first built macro was reviewed by simulating concrete cases on it, with the 
      - medium
      - The snubber gate is driven by its own inverter (32 um PMOS, 8 um NMOS), and the snubber NMOS is wide enough to stay linear, so its drain no longer swings while it is on. The gate stays within a few millivolts of the rail. The remaining overshoot is set by the overlap capacitance times the NMOS channel resistance times the rate of change of the snubber current, which does not depend on the NMOS width, so it cannot reach zero while the node's limit equals its supply.
      - Rows damp_node and damp_node_low, over 15 ns after each vswr burst. damp_node misses by a few millivolts and stands on the pending list (doc/design_failures.rst).
+
+5 Review of the controller plan
+===============================
+
+The plan of pa_ctrl (doc/controller.rst) was reviewed before it was built, by reading it against the macro's netlists, its datasheet and the locked limits, and working the sequencing hazards clock by clock: sleep during a burst, a stuck carrier, reset during a burst, power-up, trim writes, and every exit of every state. No simulation was run for the review. The table holds each fault that could be shown, and the fix that was built. The cases that came out clean are listed after it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 17
+     - SETTLE was 1 clock (41.7 ns), sized on the macro's measured 9.9 ns, so a macro that settles within the specification's 50 ns could raise ready on an unsettled output.
+     - medium
+     - SETTLE is 2 clocks (83 ns), and ready rises on the second edge after the edge that raised en.
+     - Logic bench pin rule (ready only after en has been high for SETTLE edges, 83 ns at 24 MHz). The burst bench prints en_to_ready_ns (83.3 ns at tt, extracted blocks).
+   * - 18
+     - The lost-carrier path needs the clock. If the reference stops in RUN while the carrier still toggles, en stays high, and a clock gated as tx_req falls leaves the controller in STOP with sleep low.
+     - medium
+     - clk must run whenever the controller is not asleep, and may be stopped only once sleep is high (datasheet, controller section). A clock-free path from carrier_valid to en was not built, because a glitch on carrier_valid could then drop and raise en within the ring-down. The latency is stated as two to four clocks.
+     - Stated requirement. No bench stops the clock.
+   * - 19
+     - Reset during a burst raises sleep and lowers en together with no ring-down wait, and the plan said sleep never rises while en is high.
+     - medium
+     - The plan excepts reset. The macro sees the sleep_midburst case with en falling at once and the trim code returning to 4.
+     - Project rows sleep_midburst and burst_drain_peak (the burst bench's second burst is ended by reset, on transistors at every corner).
+   * - 20
+     - A carrier_valid glitch that straddles one edge in WAKE would raise en for one clock with no valid carrier.
+     - low
+     - WAKE goes to RUN only after valid has been high on two edges in a row in WAKE.
+     - Logic bench glitch cases. The planted fault ``carrier_qualified_one_edge.patch`` removes the second edge and fails the logic bench.
+   * - 21
+     - Exit priorities were undefined: tx_req low and valid high at one edge in WAKE, tx_req and valid low at one edge in RUN, and ready could pulse on the edge that leaves RUN.
+     - low
+     - tx_req low wins in WAKE. lost is set only while tx_req is high, and cleared in ASLEEP while tx_req is low. ready is registered from the next state.
+     - Logic bench simultaneous-exit cases and the cycle-by-cycle reference model.
+   * - 22
+     - A trim write dropped while awake left every later burst on the reset code 4, whose turn-on voltage is 0.24 VDD at tt, with no sign to the software.
+     - low
+     - No burst starts until the trim register has been written once after reset.
+     - Logic bench (request refused before the first write).
+   * - 23
+     - WAKE has no timeout, and the macro's sleep and idle currents hold only with a static carrier.
+     - low
+     - None in the logic. The baseband owns the wait for lock, and the datasheet states that the sleep figure needs the carrier stopped.
+     - Stated in the datasheet. The sleep bench holds the carrier static.
+   * - 24
+     - The controller's rail could lag vdd_drv at power-up, leaving sleep low.
+     - low
+     - The controller must sit on the macro's 1.8 V logic supply and be held in reset by the power-on reset. With it unpowered, en is also low, so the switch stays off.
+     - Stated requirement. The startup row covers the worse case of sleep and en high together.
+   * - 25
+     - Found while building it: a trim write on the edge that leaves ASLEEP changed the code on the same edge as sleep fell.
+     - low
+     - A write is taken only when the controller stays in ASLEEP.
+     - Logic bench pin rule (trim never changes unless sleep is high before and after the edge).
+
+The cases that came out clean were a normal burst, the ring-down wait, tx_req falling in each state, a one-clock burst, back-to-back bursts, en rising onto a carrier already stuck high or low (the macro keeps the switch off), a carrier_valid that glitches low in RUN or flickers (lost blocks a restart), reset asserted in WAKE, STOP or ASLEEP, reset released near a clock edge, power-up with reset held and the clock stopped, metastability on carrier_valid (latency only), output glitches (every output is a register) and unknown outputs after reset.
