@@ -145,3 +145,13 @@ The first drawn pa_switch (220 um, two 32 um MIMs side by side) extracted at 232
 ==================================================================
 
 The drawn pa_driver added about 10 fF of wiring on each watchdog node and on the snubber gate's input, which moved the stuck-low turn-on later (10.2 V at tt, scratch run on the extracted netlists) and raised the 0 degree disable edge from 8.3 to 9.2 V at tt. The inverter before the snubber gate's output stage was widened from 1 and 0.42 um to 2 and 1 um. The stuck-low watchdog resistor was shortened from 13 to 6 um, which met the row at every corner on the extracted driver, but on the schematic the same driver tripped the snubber in normal running at tt and ff (the drawn node's extra wiring was what kept it below the trip point). It was set back to 8 um, which keeps normal running clear on both netlists and leaves stuck_carrier_low unmet at ss (entry 13).
+
+18 Switch model without gate charge read 0.29 dB high at ss
+===========================================================
+
+The first switch model held the channel, the body diode and the drain charge, and drove its gate with a trapezoid of the measured edges. At ss it read output power 0.29 dB above the transistors, more than half the 0.5 dB agreement limit. The drain current was missing the gate-drain overlap current, Cgd times the gate's slew, which flows at both switching edges into a drain that is near zero at turn-on and already rising at turn-off. The model now holds a gate-drain overlap charge and a channel charge shared by drain and source (103 fF and 293 fF at tt, fitted from the extracted switch's AC with the gate low and high), and the gate source repeats one measured period of the driver's output, edge shape included. The worst error is now 0.05 dB at every corner (model bench, ``signoff sim`` at tt, ss and ff, extracted blocks).
+
+19 Trim write on the edge that leaves ASLEEP
+============================================
+
+The first pa_ctrl took a trim write on any edge in ASLEEP, including the edge on which a request moves it to WAKE, so the trim pins changed on the same edge that sleep fell. The logic bench's pin rule judged trim against sleep before the edge and passed it. Judged against sleep on both sides of the edge, the random run held 25 such edges and one directed case. A write is now taken only when the controller stays in ASLEEP, the reference model and the pin rule were changed to match, and the logic bench reports no failures.

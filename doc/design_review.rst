@@ -49,13 +49,13 @@ The plan was reviewed before design work by working concrete cases through it. T
    * - 7
      - The model bench did not measure what its row names and was not costed.
      - medium
-     - The model bench will compare all eight codes at 50 ohm and the four 2:1 phases at code 3.
-     - Not built yet. model_agreement is on the pending list.
+     - The model bench compares all eight codes at 50 ohm and the four 2:1 phases, 12 transistor transients a corner, and takes the worst error. The phases are run at the code of highest efficiency among the eight, rather than a fixed code 3, because the chosen code moves between corners.
+     - Row model_agreement: the bench prints the transistor and model output power at each of the twelve points, transistor_runs = 12 and the worst point. The worst error is 0.044, 0.050 and 0.047 dB at tt, ss and ff, each at the 90 degree phase. The planted fault ``snubber_gate_from_run_b.patch`` leaves the snubber on during bursts and fails the row at 2.36 dB.
    * - 8
      - The Verilog-A switch had no body diode.
      - medium
-     - The model will hold a drain-to-vss diode and reverse channel conduction.
-     - Not built yet, with the model.
+     - The switch model holds a drain-to-vss diode with its series resistance, and a channel that takes the lower of drain and source as its source, so it conducts in reverse with the gate high. Both are fitted at each corner from DC sweeps of the extracted switch with the drain pulled to -1 V, gate low and gate high.
+     - The model bench's four 2:1 phases, where the drain swings below vss (points 9 to 12, within 0.05 dB at every corner).
    * - 9
      - The power and efficiency targets did not add up.
      - medium

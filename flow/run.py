@@ -3,6 +3,7 @@
 # run.py : controller through the OpenROAD flow, routing and slack
 # ------------------------------------------------------------------------------
 
+import json
 import os
 import pathlib
 import re
@@ -84,6 +85,29 @@ def corner_slacks(text):
     return worst
 
 
+SIZE_KEYS = {
+    "cells":           "finish__design__instance__count__stdcell",
+    "cell_area_um2":   "finish__design__instance__area__stdcell",
+    "registers":       "finish__design__instance__count__class:sequential_cell",
+    "utilization_pct": "finish__design__instance__utilization",
+}
+
+
+def design_size(text):
+    """Cell count, cell area, registers and utilisation from the finish report."""
+    try:
+        report = json.loads(text)
+    except json.JSONDecodeError as error:
+        raise FlowError(f"unreadable finish report: {error}") from None
+    size = {}
+    for name, key in SIZE_KEYS.items():
+        value = report.get(key) if isinstance(report, dict) else None
+        if isinstance(value, bool) or not isinstance(value, (int, float)):
+            raise FlowError(f"the finish report has no number under {key}")
+        size[name] = 100.0 * value if name == "utilization_pct" else value
+    return size
+
+
 # ==============================================================================
 # Flow
 # ==============================================================================
@@ -141,19 +165,25 @@ def run_flow():
             raise FlowError(f"the flow wrote no {name}")
     violations = route_violations(read_report(WORK / "logs" / DESIGN / "5_2_route.log"))
 
+    size = design_size(read_report(WORK / "logs" / DESIGN / "6_report.json"))
+
     report = make(["run"], SLACK_SECONDS, WORK / "slack.log", [f"RUN_SCRIPT={SLACK_SCRIPT}"])
     slacks = corner_slacks(report)
-    return violations, slacks, seconds
+    return violations, slacks, seconds, size
 
 
 def main():
     try:
-        violations, slacks, seconds = run_flow()
+        violations, slacks, seconds, size = run_flow()
     except FlowError as error:
         print(f"flow: {error}", file=sys.stderr)
         return 1
 
     print(f"flow_seconds = {seconds:.0f}")
+    print(f"cells = {size['cells']:.0f}")
+    print(f"registers = {size['registers']:.0f}")
+    print(f"cell_area_um2 = {size['cell_area_um2']:.1f}")
+    print(f"utilization_pct = {size['utilization_pct']:.1f}")
     print(f"route_violations = {violations}")
     print(f"slack_slow_ns = {slacks['slow']:.3f}")
     print(f"slack_fast_ns = {slacks['fast']:.3f}")

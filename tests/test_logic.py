@@ -102,6 +102,33 @@ class RouteViolationsTest(unittest.TestCase):
                 flow.route_violations(text)
 
 
+class DesignSizeTest(unittest.TestCase):
+
+    REPORT = {
+        "finish__design__instance__count__stdcell": 122,
+        "finish__design__instance__area__stdcell": 1107.31,
+        "finish__design__instance__count__class:sequential_cell": 17,
+        "finish__design__instance__utilization": 0.45107,
+    }
+
+    def test_known_report(self):
+        import json
+        size = flow.design_size(json.dumps(self.REPORT))
+        self.assertEqual(size["cells"], 122)
+        self.assertEqual(size["registers"], 17)
+        self.assertAlmostEqual(size["cell_area_um2"], 1107.31)
+        self.assertAlmostEqual(size["utilization_pct"], 45.107)
+
+    def test_missing_or_garbled_report_fails(self):
+        import json
+        for broken in ({key: value for key, value in self.REPORT.items() if "sequential" not in key},
+                       dict(self.REPORT, **{"finish__design__instance__area__stdcell": "1107"})):
+            with self.assertRaises(flow.FlowError):
+                flow.design_size(json.dumps(broken))
+        with self.assertRaises(flow.FlowError):
+            flow.design_size("{not json")
+
+
 class CornerSlacksTest(unittest.TestCase):
 
     def test_worst_of_setup_and_hold(self):
