@@ -5,7 +5,8 @@
 PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: test unit signoff layout pictures trim design crossings logic flow
+.PHONY: test unit signoff layout pictures plots trim design crossings logic flow
+.PHONY: records records-model records-code records-load records-spectrum records-band records-network
 
 # unit tests, then every sign-off configuration on the drawn layouts
 test: unit signoff
@@ -22,6 +23,36 @@ layout: $(CELLS:%=build/layout/%.gds)
 
 # layout pictures for the datasheet, drawn from the GDS
 pictures: $(CELLS:%=doc/layout_%.png)
+
+# Model parameters at the three corners for the long records. A missed
+# agreement row must not stop the records, so the exit status is ignored, and
+# records.py refuses a corner whose parameter files are missing or unfinished.
+records-model: layout
+	-signoff sim signoff/ocotillo_pa.toml model --corner tt,ss_1v62_m20c,ff_1v98_85c --out build/records/model -j 3
+
+# long records on the Verilog-A model, into doc/records and doc/records.rst;
+# each target runs three ngspice at a time, so run them without make -j
+records: records-model
+	$(PYTHON) model/records.py code load spectrum band network
+
+records-code: records-model
+	$(PYTHON) model/records.py code
+
+records-load: records-model
+	$(PYTHON) model/records.py load
+
+records-spectrum: records-model
+	$(PYTHON) model/records.py spectrum
+
+records-band: records-model
+	$(PYTHON) model/records.py band
+
+records-network: records-model
+	$(PYTHON) model/records.py network
+
+# datasheet curves from the last sign-off run and the model records
+plots:
+	$(PYTHON) doc/plots.py
 
 # controller for the burst bench, run by ngspice through d_cosim
 build/rtl/pa_ctrl.vvp: rtl/pa_ctrl.sv

@@ -10,48 +10,7 @@ pa_ctrl is a small synchronous controller that sits beside the macro in the chip
 2 Pins
 ======
 
-The controller has the following pins. Inputs other than carrier_valid and rst_n are synchronous to clk.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 18 10 72
-
-   * - Pin
-     - Direction
-     - Function
-   * - clk
-     - in
-     - 24 MHz reference clock
-   * - rst_n
-     - in
-     - asynchronous reset, active low, from the chip's power-on reset
-   * - tx_req
-     - in
-     - burst request from the baseband, held high for the length of the burst
-   * - carrier_valid
-     - in
-     - synthesizer lock and carrier present, asynchronous
-   * - trim_we
-     - in
-     - trim register write strobe, one clock
-   * - trim_wdata[2:0]
-     - in
-     - trim code to write
-   * - sleep
-     - out
-     - to the macro's sleep pin
-   * - en
-     - out
-     - to the macro's en pin
-   * - trim[2:0]
-     - out
-     - to the macro's trim0 to trim2 pins
-   * - ready
-     - out
-     - the output has settled and the baseband may start modulation
-   * - lost
-     - out
-     - the last burst ended because the carrier was lost
+The pins are listed in section 6 of the datasheet (``doc/datasheet.rst``). Inputs other than carrier_valid and rst_n are synchronous to clk, and every output comes from a register.
 
 3 Operation
 ===========

@@ -5,9 +5,165 @@ Ocotillo PA datasheet
 1 Description
 =============
 
-Ocotillo PA is a class-E power amplifier macro on SKY130 for 402 to 405 MHz constant-envelope FSK bursts. A 275 um nfet_g5v0d10v5 switch is driven rail to rail from the 1.8 V rail by a tapered inverter chain, and its drain carries a 3-bit trimmed MIM bank and a gated snubber. The off-chip network is a feed inductor of 12 R over omega, a series tank of loaded Q 4 and a low-pass L-match into 50 ohm, for R = 185 ohm at the drain. The macro is drawn in Magic from the kit's device generators and measures 128.0 by 81.4 um. The results of the sign-off run, on the extracted blocks, are in section 2 of the README.
+Ocotillo PA is a class-E power amplifier macro on SKY130 for 402 to 405 MHz constant-envelope FSK bursts. A 275 um nfet_g5v0d10v5 switch is driven rail to rail from the 1.8 V rail by a tapered inverter chain, and its drain carries a 3-bit trimmed MIM bank and a gated snubber. The off-chip network is a feed inductor of 12 R over omega, a series tank of loaded Q 4 and a low-pass L-match into 50 ohm, for R = 185 ohm at the drain. The macro is drawn in Magic from the kit's device generators and measures 128.0 by 81.4 um. It is sequenced by the controller pa_ctrl (section 6), a small synchronous block in the chip's 1.8 V logic.
 
-2 Pins
+2 Characteristics
+=================
+
+The table gives the main figures at the three corners. Unless marked as model figures, they come from ``signoff run signoff/ocotillo_pa.toml`` (the CI run), with every block simulated from its extracted layout, each binding figure after the bench's own trim search, and each 2:1 figure at 1.98 V. The README's results table holds the same figures. The rows that miss stand in ``signoff/pending`` and in section 11.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 12 12 12 14
+
+   * - Parameter
+     - Limit
+     - tt
+     - ss, 1.62 V, -20 C
+     - ff, 1.98 V, 85 C
+     - Bench
+   * - Output power at 50 ohm
+     - at least +3 dBm
+     - +8.18 dBm
+     - +6.97 dBm
+     - +9.35 dBm
+     - trim
+   * - Overall efficiency
+     - at least 40 %
+     - 58.1 %
+     - 56.3 %
+     - 57.9 %
+     - trim
+   * - Drain efficiency
+     - 60 % at tt (stretch)
+     - 65.4 %
+     -
+     -
+     - trim
+   * - Total supply power
+     - at most 14 mW at tt
+     - 11.3 mW
+     -
+     -
+     - trim
+   * - Settling to 1 dB after enable
+     - at most 50 ns
+     - 9.9 ns
+     - 9.9 ns
+     - 9.9 ns
+     - trim
+   * - Trim code chosen
+     - 1 to 6
+     - 2
+     - 2
+     - 0 (unmet)
+     - trim
+   * - Drain voltage at switch turn-on
+     - at most 0.15 VDD
+     - 0.068 VDD
+     - 0.171 VDD (unmet)
+     - 0.006 VDD
+     - trim
+   * - Second harmonic below the carrier
+     - 30 dB (stretch)
+     - 26.8 dB
+     - 27.2 dB
+     - 25.8 dB
+     - trim
+   * - Drain peak, 2:1 VSWR, enable to disable
+     - at most 9.5 V
+     - 8.87 V
+     - 8.91 V
+     - 9.23 V
+     - vswr
+   * - Power-down current at 85 C
+     - at most 1 uA
+     - 0.023 uA
+     - 0.004 uA
+     - 0.20 uA
+     - sleep
+   * - Idle current (en and sleep low) at 85 C
+     - at most 1 uA
+     - 0.024 uA
+     - 0.004 uA
+     - 0.20 uA
+     - sleep
+   * - Switch gate during a 1 us power-up
+     - at most 0.3 V
+     - 0.016 V
+     - 0.016 V
+     - 0.017 V
+     - startup
+   * - Output power at code 4
+     - at least +3 dBm
+     - +7.96 dBm
+     - +6.75 dBm
+     - +8.92 dBm
+     - carrier
+   * - Output power, bursts sequenced by pa_ctrl
+     - at least +3 dBm
+     - +8.18 dBm
+     - +6.98 dBm
+     - +9.12 dBm
+     - burst
+   * - Drain peak, bursts ended by tx_req and by reset
+     - at most 9.5 V
+     - 6.66 V
+     - 5.74 V
+     - 7.49 V
+     - burst
+   * - Sleep raised mid-burst, drain peak
+     - at most 9.5 V
+     - 8.61 V
+     - 8.52 V
+     - 9.15 V
+     - midburst
+   * - Carrier stopped high mid-burst, drain peak
+     - at most 9.5 V
+     - 7.43 V
+     - 8.26 V
+     - 7.97 V
+     - vswr
+   * - Carrier stopped low mid-burst, drain peak
+     - at most 9.5 V
+     - 7.49 V
+     - 10.01 V (unmet)
+     - 7.98 V
+     - vswr
+   * - Snubber gate after a burst, highest
+     - at most 1.98 V
+     - 2.007 V (unmet)
+     - 2.004 V (unmet)
+     - 2.017 V (unmet)
+     - vswr
+   * - Snubber gate after a burst, lowest
+     - at least -0.3 V
+     - -0.086 V
+     - -0.077 V
+     - -0.089 V
+     - vswr
+   * - Trim code with 80 fF / 120 fF at the drain
+     - 1 to 6
+     - 3 / 1
+     - 2 / 1
+     - 4 / 0 (unmet)
+     - trim
+   * - Turn-on voltage with 80 fF / 120 fF at the drain
+     - at most 0.15 VDD
+     - 0.092 / 0.045
+     - 0.105 / 0.119
+     - 0.083 / 0.010
+     - trim
+   * - Model against transistors, output power
+     - at most 0.5 dB
+     - 0.044 dB
+     - 0.050 dB
+     - 0.047 dB
+     - model
+
+At tt, five fixed-seed mismatch samples give overall efficiency 58.08 to 58.13 %, code 2 in every sample and a turn-on voltage of 0.066 to 0.075 VDD. The drawn macro's own extraction, with its routing, gives +7.96, +6.75 and +8.92 dBm at code 4 (``signoff run signoff/ocotillo_pa_macro.toml``).
+
+3 Pins
 ======
 
 The macro has the pins below. Logic inputs are 1.8 V CMOS levels.
@@ -43,30 +199,79 @@ The macro has the pins below. Logic inputs are 1.8 V CMOS levels.
      - supply
      - ground and substrate
 
-3 Operation
+4 Operation
 ===========
 
-3.1 Burst
+4.1 Burst
 ---------
 
-The controller releases sleep no later than it raises en, and raises en only while the carrier is valid. The switch gate then follows rf_in, and the output is within 1 dB of its final value after four carrier cycles. The feed inductor is large enough that the envelope rises without the alternating peaks of a feed inductor near 4 R over omega.
+pa_ctrl releases sleep, waits until the carrier has been valid on two clock edges, and then raises en. The switch gate follows rf_in from the first carrier edge after en, and the output is within 1 dB of its final value after four carrier cycles. At the end of a burst pa_ctrl drops en, waits two clocks while the snubber damps the network, and raises sleep. The curve below is the burst bench at tt, with pa_ctrl in Icarus through d_cosim and every block simulated from its extracted layout (``signoff run signoff/ocotillo_pa.toml``). Its first burst ends when tx_req falls and its second when reset is asserted mid-burst.
 
-3.2 Snubber
+.. image:: plot_burst.png
+
+4.2 Switching
+-------------
+
+The drain rises while the switch is off, peaks near 3.5 VDD and returns to zero just before the gate rises. The curve below is one settled cycle at code 4 from the carrier bench at tt (extracted blocks, CI run). Code 4 is above the tt trim code, so the drain is still about 0.4 V above zero at turn-on.
+
+.. image:: plot_cycle.png
+
+4.3 Snubber
 -----------
 
 The snubber gate is high whenever the switch is not being driven, so the snubber loads the drain in the same edge that stops the drive: when en falls, when sleep rises, when the carrier has stayed high for about 3 ns, or when it has stayed low for about 2.2 ns. Its 3.7 pF MIM blocks DC, so it may stay on between bursts and asleep with no feed current. A carrier held high is also cut off at the switch gate by the same watchdog, so the feed current cannot run away.
 
-3.3 Power-down
+4.4 Power-down
 --------------
 
-Sleep enters the run permission of the driver directly and also drives the clamp, so the switch gate is held low during power-up before any controller has reset. The watchdogs are static when the carrier is static, so power-down and idle currents are leakage only.
+Sleep enters the run permission of the driver directly and also drives the clamp, so the switch gate is held low during power-up before any controller has reset. The watchdogs are static when the carrier is static, so power-down and idle currents are leakage only. With the synthesizer running, the carrier buffer and the watchdogs keep switching whatever sleep does, so the sleep and idle figures need the carrier stopped.
 
-3.4 Trim
---------
+4.5 Sequencing
+--------------
 
-The code is chosen once per part by ``trim/trim.py`` at 1.8 V and 25 C, as the code of highest overall efficiency, and then holds over supply and temperature. The tables below are the code searches of the trim bench in ``signoff run signoff/ocotillo_pa.toml`` (CI), on the extracted blocks, each at 1.8 V and 25 C on its corner's process models. The drain peak and the lowest drain voltage are over the settled window at 50 ohm. A lowest voltage below zero means that the body diode conducts before turn-on.
+The macro needs the following from its controller, and pa_ctrl provides each. The rows named cover what happens at the macro when the rule is broken.
 
-The tt search chose code 2.
+.. list-table::
+   :header-rows: 1
+   :widths: 45 55
+
+   * - Rule
+     - Covered by
+   * - en rises only after sleep has fallen
+     - startup (sleep high with en and the carrier high)
+   * - sleep rises only after en has fallen and the ring-down has passed
+     - sleep_midburst (sleep raised with en high, at two carrier phases into the four 2:1 loads), burst_drain_peak (reset mid-burst)
+   * - the trim code changes only while asleep
+     - burst bench (reset returns the code to 4 during the ring-down)
+   * - en falls when the carrier is lost
+     - stuck_carrier_high and stuck_carrier_low (the watchdogs act within a few nanoseconds, before any controller)
+
+5 Trim
+======
+
+5.1 Procedure
+-------------
+
+The code is chosen once per part at 1.8 V and 25 C, as the code of highest overall efficiency, and then holds over supply and temperature. In production the eight codes are written through pa_ctrl's trim register while asleep, a burst is run at each, and the supply power and output power are measured. ``make trim`` runs the same procedure on the extracted macro, wiring included, at tt. It prints each code's row as it is measured, about 10 s apart, then the chosen code and every figure at it.
+
+.. code-block:: text
+
+   * code search at 1.8 V and 25 C
+   *  code   overall %   drain %   pout dBm   total mW   turn-on V   turn-on/VDD   peak V   min V
+   *     0      58.015    64.549      8.453     12.071       0.080         0.044    7.196   -0.45
+   *     1      58.047    64.986      8.312     11.678       0.010         0.006    6.907   -0.25
+   *     2      58.063    65.381      8.181     11.329       0.123         0.068    6.653   -0.04
+   ...
+   * chosen code 2, highest overall efficiency at the search conditions
+
+5.2 Code search at the three corners
+------------------------------------
+
+The curves below are the code searches of the trim bench in the CI run, on the extracted blocks, each at 1.8 V and 25 C on its corner's process models. The star marks the chosen code. The efficiency top is flat to a few hundredths of a point over several codes, which is why the chosen code moves between corners (section 11).
+
+.. image:: plot_code.png
+
+The table below is the tt search. A lowest drain voltage below zero means that the body diode conducts before turn-on.
 
 .. list-table::
    :header-rows: 1
@@ -135,148 +340,106 @@ The tt search chose code 2.
      - 5.775
      - 0.01
 
-The ss (res and cap high) search chose code 2.
+
+6 Controller
+============
+
+pa_ctrl (``rtl/pa_ctrl.sv``) holds the trim code and sequences every burst. It runs from the synthesizer's 24 MHz reference clock, every output comes straight from a register, and its reset is asynchronous with a synchronised release. Its states, priorities and the review of its plan are in ``doc/controller.rst`` and in section 5 of ``doc/design_review.rst``. It has the pins below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 10 72
+
+   * - Pin
+     - Direction
+     - Function
+   * - clk
+     - input
+     - 24 MHz reference clock, which must run whenever sleep is low
+   * - rst_n
+     - input
+     - asynchronous reset, active low, from the chip's power-on reset
+   * - tx_req
+     - input
+     - burst request from the baseband, held high for the length of the burst
+   * - carrier_valid
+     - input
+     - synthesizer lock and carrier present, asynchronous
+   * - trim_we
+     - input
+     - trim register write strobe, one clock, taken only while asleep
+   * - trim_wdata[2:0]
+     - input
+     - trim code to write
+   * - sleep, en, trim[2:0]
+     - output
+     - to the macro's pins of the same names
+   * - ready
+     - output
+     - the output has settled and modulation may start
+   * - lost
+     - output
+     - the burst ended because the carrier was lost, held until tx_req falls
+
+The timing of a burst is given below in clock periods of 41.7 ns.
 
 .. list-table::
    :header-rows: 1
 
-   * - Code
-     - Overall efficiency (%)
-     - Output power (dBm)
-     - Total power (mW)
-     - Turn-on voltage (V)
-     - Drain peak (V)
-     - Lowest drain (V)
-   * - 0
-     - 57.104
-     - 8.304
-     - 11.851
-     - 0.059
-     - 7.068
-     - -0.35
-   * - 1
-     - 57.167
-     - 8.145
-     - 11.413
-     - 0.075
-     - 6.741
-     - -0.10
-   * - 2
-     - 57.182
-     - 8.003
-     - 11.043
-     - 0.244
-     - 6.462
-     - 0.03
-   * - 3
-     - 57.135
-     - 7.878
-     - 10.737
-     - 0.453
-     - 6.224
-     - 0.03
-   * - 4
-     - 57.053
-     - 7.769
-     - 10.487
-     - 0.669
-     - 6.023
-     - 0.02
-   * - 5
-     - 56.866
-     - 7.669
-     - 10.282
-     - 0.892
-     - 5.841
-     - 0.02
-   * - 6
-     - 56.610
-     - 7.581
-     - 10.120
-     - 1.108
-     - 5.681
-     - 0.01
-   * - 7
-     - 56.276
-     - 7.503
-     - 9.998
-     - 1.314
-     - 5.541
-     - 0.01
+   * - Interval
+     - Clocks
+     - Time at 24 MHz
+   * - tx_req high to sleep low
+     - at the next edge
+     - up to 41.7 ns
+   * - sleep low to en high, carrier already valid
+     - 2
+     - 83.3 ns
+   * - en high to ready high
+     - 2
+     - 83.3 ns
+   * - tx_req low to en low
+     - at the next edge
+     - up to 41.7 ns
+   * - en low to sleep high
+     - 2
+     - 83.3 ns
+   * - carrier_valid low to en low
+     - 2 to 4
+     - 83 to 167 ns
 
-The ff (res and cap low) search chose code 0.
+No burst starts until the trim register has been written once after reset, and a write at any time other than asleep is dropped. The burst bench measures 83.3 ns from sleep low to en high, from en high to ready and from en low to sleep high at tt.
+
+The controller's sign-off is in the same CI run. The table gives its figures.
 
 .. list-table::
    :header-rows: 1
 
-   * - Code
-     - Overall efficiency (%)
-     - Output power (dBm)
-     - Total power (mW)
-     - Turn-on voltage (V)
-     - Drain peak (V)
-     - Lowest drain (V)
-   * - 0
-     - 58.753
-     - 8.597
-     - 12.320
-     - 0.037
-     - 7.317
-     - -0.53
-   * - 1
-     - 58.749
-     - 8.472
-     - 11.971
-     - 0.006
-     - 7.068
-     - -0.40
-   * - 2
-     - 58.746
-     - 8.350
-     - 11.642
-     - 0.058
-     - 6.838
-     - -0.25
-   * - 3
-     - 58.729
-     - 8.239
-     - 11.351
-     - 0.128
-     - 6.636
-     - -0.10
-   * - 4
-     - 58.717
-     - 8.140
-     - 11.098
-     - 0.212
-     - 6.460
-     - 0.04
-   * - 5
-     - 58.657
-     - 8.043
-     - 10.864
-     - 0.323
-     - 6.293
-     - 0.03
-   * - 6
-     - 58.577
-     - 7.953
-     - 10.656
-     - 0.451
-     - 6.141
-     - 0.03
-   * - 7
-     - 58.466
-     - 7.871
-     - 10.476
-     - 0.586
-     - 6.003
-     - 0.02
+   * - Check
+     - Limit
+     - Result
+   * - Self-checking bench, reference model and pin rules, 41147 cycles
+     - no failure
+     - 0 failures in 247305 checks
+   * - Reset test in Icarus, X and Z on the inputs before reset
+     - no unknown output
+     - 0 unknown outputs
+   * - Stock OpenROAD flow on sky130hd, routing
+     - no violation
+     - 0 violations
+   * - Worst setup or hold slack, slow corner (ss, 1.60 V, 100 C), 5 % derate
+     - at least 0 ns
+     - 1.013 ns
+   * - Worst setup or hold slack, fast corner (ff, 1.95 V, -40 C), 5 % derate
+     - at least 0 ns
+     - 0.178 ns
 
-4 Off-chip network
+The routed block holds 122 cells, 17 of them registers, in 1107 um2 of a 50 um core (45 % utilisation), as ``flow/run.py`` prints it. Both slack figures are hold or removal paths, because the setup slack at 24 MHz is over 26 ns.
+
+7 Off-chip network
 ==================
 
-Every inductor and capacitor has a Q of 40 at 403.5 MHz. The values come from ``python3 -m design --spice`` for R = 185 ohm, a loaded Q of 4 and a feed inductor of 12 R over omega.
+Every inductor and capacitor has a Q of 40 at 403.5 MHz. The values come from ``python3 -m design --spice`` for R = 185 ohm, a loaded Q of 4 and a feed inductor of 12 R over omega, and are given in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -300,10 +463,182 @@ Every inductor and capacitor has a Q of 40 at 403.5 MHz. The values come from ``
      - 29.42 nH
      - 1.86 ohm in series
 
-The pad, ESD and bond capacitance at the drain must lie within 80 to 120 fF, because it is part of the class-E shunt capacitance that the trim centres.
+The pad, ESD and bond capacitance at the drain must lie within 80 to 120 fF, because it is part of the class-E shunt capacitance that the trim centres. The trim benches at both ends of that range are rows of the CI run (section 2).
 
-5 Layout
-========
+The tolerances below hold output power within the limits and the turn-on voltage within 0.15 VDD at the code that production chose with the nominal network. They come from ``make records-network`` (model, tt, each part moved alone by -10, -5, +5 and +10 %, ``doc/records.rst`` section 6). The series tank sets the resonance and is the tightest. Its inductor at -5 % leaves the drain 0.18 VDD above zero at turn-on, and tolerances between 0 and -5 % were not run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Tolerance
+     - Output power change at the tolerance
+     - Turn-on at the tolerance
+   * - Feed inductor L1
+     - +/-10 %
+     - +0.04 to -0.04 dB
+     - at most 0.061 VDD
+   * - Tank inductor L2
+     - +5 % and less than -5 %
+     - -0.70 dB at +5 %
+     - 0.089 VDD at +5 %
+   * - Tank capacitor C2
+     - +/-5 %
+     - +0.44 to -0.45 dB
+     - at most 0.121 VDD
+   * - L-match shunt capacitor
+     - +/-10 %
+     - -0.35 to +0.31 dB
+     - at most 0.094 VDD
+   * - L-match series inductor
+     - +/-5 %
+     - -0.06 to +0.06 dB
+     - at most 0.110 VDD
+   * - Pad, ESD and bond
+     - 80 to 120 fF
+     - +0.09 to -0.09 dB
+     - at most 0.076 VDD
+
+8 Model
+=======
+
+The Verilog-A model (``model/pa_switch_va.va`` and ``model/pa_trim_va.va``, compiled by OpenVAF) stands in for the switch and the trim bank in records too long for transistors. Its parameters are fitted at each corner, at the corner's supply and temperature, from DC, AC and transient runs of the extracted blocks in the model bench (``model/bench.py``), which then runs the same twelve points on the model and on the transistors.
+
+The switch is a channel between drain and vss whose lower terminal acts as its source, so it conducts in reverse when the drain is pulled below vss with the gate high. With the overdrive v_ov = softplus(v_gs - v_th), the saturation voltage v_dsat = v_c (sqrt(1 + 2 v_ov / v_c) - 1) and v_de = v_ds / sqrt(1 + (v_ds / v_dsat)^2), the channel current is::
+
+   i_d = k_p / (1 + theta v_ov) (v_ov - v_de / 2) v_de / (1 + v_de / v_c).
+
+A body diode from vss to the drain, with its series resistance, carries the current when the drain swings below vss with the gate low. The drain charge is c_lin v + c_j0 p_b / (1 - m_j) ((1 + v / p_b)^(1 - m_j) - 1), and the gate carries an overlap charge to the drain and a channel charge shared by drain and source. Each trim code is a capacitance in series with the resistance that gives its measured Q at 403.5 MHz. The switch gate is driven by one period of the gate waveform that the driver delivers in the whole macro, repeated.
+
+The table gives the fitted parameters at each corner, as the model bench of the CI run printed them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - ss, 1.62 V, -20 C
+     - ff, 1.98 V, 85 C
+   * - Threshold v_th (V)
+     - 0.872
+     - 0.957
+     - 0.807
+   * - Gain k_p (mA/V2)
+     - 108.6
+     - 123.9
+     - 97.6
+   * - Gate-drain overlap charge c_gd (fF)
+     - 102.9
+     - 97.7
+     - 113.6
+   * - Drain charge from 0 V to 3.9 VDD, gate low (pC)
+     - 1.699
+     - 1.532
+     - 1.868
+   * - Trim code 0 and code 7 (fF)
+     - 84.8 and 267.2
+     - 88.4 and 307.3
+     - 88.1 and 231.0
+   * - Lowest trim Q
+     - 59.5
+     - 46.5
+     - 69.8
+   * - Gate rise and fall, 10 to 90 % (ps)
+     - 114 and 101
+     - 150 and 119
+     - 114 and 116
+   * - Gate duty (%)
+     - 54.1
+     - 56.2
+     - 52.8
+
+The model and the transistors are compared at the eight codes at 50 ohm and at the four 2:1 load phases at the code of highest efficiency. The worst difference in output power is 0.044 dB at tt, 0.050 dB at ss and 0.047 dB at ff against the 0.5 dB limit, each at the 90 degree phase. The body diode current is within 40 % of the extracted switch at -0.7 V, which moves output power by less than these figures, because the diode conducts for a small part of a cycle.
+
+9 Long records
+==============
+
+Records too long for CI run on the model and are make targets (``make records``), whose results are in ``doc/records/`` and ``doc/records.rst`` with the parameter run that they used. All figures in this section are model figures, parameterised from the extracted blocks by ``signoff sim signoff/ocotillo_pa.toml model`` at the three corners. The model holds no driver or buffer, so its efficiency is the drain efficiency.
+
+9.1 Load phase
+--------------
+
+The curve below gives the drain peak over a full circle of load phase at 2:1 and 3:1 at ff, 1.98 V and 85 C, where the drain peak is highest, from ``make records-load``. Each model point runs from rest, so its peak includes the enable edge but no disable edge. The triangles are the four 2:1 phases of the vswr bench on transistors in the CI run, whose runs hold four bursts each and so include the disable edges. At 3:1 and 270 degrees the model's drain peak is 9.52 V, just above the 9.5 V that the specification sets at 2:1.
+
+.. image:: plot_load_phase.png
+
+The extremes over phase are given in the table below (model).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - VSWR
+     - Highest drain peak
+     - Output power range
+   * - tt
+     - 2:1
+     - 7.74 V at 270 degrees
+     - +6.07 to +9.48 dBm
+   * - tt
+     - 3:1
+     - 8.24 V at 270 degrees
+     - +4.61 to +9.58 dBm
+   * - ss, 1.62 V, -20 C
+     - 2:1
+     - 6.65 V at 255 degrees
+     - +4.95 to +7.99 dBm
+   * - ss, 1.62 V, -20 C
+     - 3:1
+     - 7.08 V at 225 degrees
+     - +3.51 to +7.82 dBm
+   * - ff, 1.98 V, 85 C
+     - 2:1
+     - 8.94 V at 270 degrees
+     - +7.08 to +10.51 dBm
+   * - ff, 1.98 V, 85 C
+     - 3:1
+     - 9.52 V at 270 degrees
+     - +5.59 to +10.65 dBm
+
+9.2 Burst spectrum
+------------------
+
+The curve below is the spectrum of one 200 us 2-FSK burst (100 kbit/s, +/-50 kHz, PRBS9) at tt, enable and disable edges included, with the snubber turned on at the disable edge, from ``make records-spectrum``. Of the +8.20 dBm over the record, +8.17 dBm lies in the 300 kHz channel centred on 403.5 MHz. The 20 dB bandwidth is 203 kHz, and the highest level in a 10 kHz bandwidth wholly outside 402 to 405 MHz is -49.5 dBm, at 401.9 MHz.
+
+.. image:: plot_spectrum.png
+
+9.3 Band
+--------
+
+Over 402 to 405 MHz at the code chosen at 403.5 MHz, ``make records-band`` gives the ranges in the table below (model).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Output power
+     - Drain efficiency
+     - Highest drain peak
+   * - tt
+     - +8.12 to +8.27 dBm
+     - 66.2 to 66.6 %
+     - 6.66 V
+   * - ss, 1.62 V, -20 C
+     - +6.92 to +7.06 dBm
+     - 64.4 to 64.8 %
+     - 5.75 V
+   * - ff, 1.98 V, 85 C
+     - +9.19 to +9.34 dBm
+     - 66.0 to 66.3 %
+     - 7.74 V
+
+9.4 Code sweep
+--------------
+
+``make records-code`` sweeps the eight codes at each corner's own supply and temperature (``doc/records/code_sweep.csv``). Output power falls by 0.76 dB at tt, 0.77 dB at ss and 0.65 dB at ff from code 0 to code 7, as the transistor searches of section 5 do at 1.8 V and 25 C.
+
+10 Layout
+=========
 
 Each block is drawn by its own short Magic Tcl script in ``layout/`` from the kit's device generators, and ``layout/ocotillo_pa.tcl`` places the five blocks and draws every connection between them by hand. ``make layout`` writes the GDS and Magic views under ``build/layout`` and ``make pictures`` draws the pictures below from that GDS. The table gives each block's area as ``signoff`` reports it.
 
@@ -334,7 +669,9 @@ Each block is drawn by its own short Magic Tcl script in ``layout/`` from the ki
 
 .. image:: layout_ocotillo_pa.png
 
-6 Limits of this revision
-=========================
+11 Limits of this revision
+==========================
 
-The figures of this revision come from the extracted blocks and stand in ``signoff/pending`` where they miss. The efficiency top of the 1.8 V, 25 C code search is flat to a few hundredths of a point over several codes, so the chosen code wanders by up to two codes between corners. At ff it ends on code 0, below the 1 to 6 window, and at ss, 1.62 V and -20 C the drain is 0.17 VDD above zero at turn-on, against 0.15 VDD. The same two misses appear at four of the corner crossings (``doc/crossings.rst``), and pa_driver's gate rise is 158 ps at sf, 1.62 V and -20 C against its 150 ps budget. A carrier that stops low at ss rings the drain to 10.0 V before the stuck-low watchdog turns the snubber on. The snubber gate rises 24 to 37 mV above its 1.98 V supply for a few hundred picoseconds after a burst. The second harmonic is 26 to 27 dB below the carrier against a 30 dB goal. The Verilog-A model and the controller are not built yet.
+The figures of this revision come from the extracted blocks, and the rows that miss stand in ``signoff/pending``. The efficiency top of the 1.8 V, 25 C code search is flat to a few hundredths of a point over several codes, so the chosen code wanders by up to two codes between corners. At ff it ends on code 0, below the 1 to 6 window (also with 120 fF at the drain), and at ss, 1.62 V and -20 C the drain is 0.17 VDD above zero at turn-on, against 0.15 VDD. The same two misses appear at four of the corner crossings (``doc/crossings.rst``), and pa_driver's gate rise is 158 ps at sf, 1.62 V and -20 C against its 150 ps budget. A carrier that stops low at ss rings the drain to 10.0 V before the stuck-low watchdog turns the snubber on. The snubber gate rises 24 to 37 mV above its 1.98 V supply for a few hundred picoseconds after a burst. The second harmonic is 26 to 27 dB below the carrier against a 30 dB goal.
+
+The model holds no driver, buffer or watchdog, so its records give drain efficiency, and they hold the snubber only in the burst spectrum. Its body diode carries up to 40 % more current than the extracted switch at -0.7 V. Among the model records, the drain peak at 3:1 and 270 degrees at ff is 9.52 V, and the tank inductor must hold tighter than -5 % (section 7). pa_ctrl needs its clock whenever sleep is low, and has no clock-free path from a lost carrier to en.

@@ -20,9 +20,11 @@ The blocks inside the dashed box form the macro. Each is one hand-written SPICE 
              +- - - - - - - - - - - - - - - - - - - - - - - - - - - - - - - +
 ```
 
+The controller pa_ctrl (`rtl/pa_ctrl.sv`) sits in the chip's logic, outside the macro. It drives en, sleep and trim[2:0] from a burst request, the synthesizer's carrier-valid flag and a 24 MHz clock.
+
 ## 2 Results
 
-The figures below come from `signoff run signoff/ocotillo_pa.toml`, with every block simulated from its extracted layout (capacitance only). The routing between blocks, drawn in `layout/ocotillo_pa.tcl`, adds 0.15 fF to the drain and 3 fF to the switch gate in the macro's own extraction, and the carrier row of `signoff/ocotillo_pa_macro.toml` is taken from that extraction. Each binding row is taken after the bench's own trim search, and each 2:1 row at 1.98 V.
+The figures below come from `signoff run signoff/ocotillo_pa.toml`, with every block simulated from its extracted layout (capacitance only), except the model row, which compares the Verilog-A model with those blocks. The datasheet (`doc/datasheet.rst`, section 2) holds the same figures. The routing between blocks, drawn in `layout/ocotillo_pa.tcl`, adds 0.15 fF to the drain and 3 fF to the switch gate in the macro's own extraction, and the carrier row of `signoff/ocotillo_pa_macro.toml` is taken from that extraction. Each binding row is taken after the bench's own trim search, and each 2:1 row at 1.98 V.
 
 | Row | Limit | tt | ss, 1.62 V, -20 C | ff, 1.98 V, 85 C | Bench | Status |
 |---|---|---|---|---|---|---|
@@ -50,6 +52,11 @@ The figures below come from `signoff run signoff/ocotillo_pa.toml`, with every b
 | Turn-on, 80 fF / 120 fF at the drain | at most 0.15 VDD | 0.092 / 0.045 | 0.105 / 0.119 | 0.083 / 0.010 | trim | met |
 | Second harmonic (stretch) | at least 30 dB | 26.8 dB | 27.2 dB | 25.8 dB | trim | unmet stretch |
 | Drain efficiency (stretch) | at least 60 % (tt) | 65.4 % | | | trim | met |
+| Bursts sequenced by pa_ctrl, output power | at least +3 dBm | +8.18 dBm | +6.98 dBm | +9.12 dBm | burst | met |
+| Bursts ended by tx_req and by reset, drain peak | at most 9.5 V | 6.66 V | 5.74 V | 7.49 V | burst | met |
+| Model against transistors, output power | at most 0.5 dB | 0.044 dB | 0.050 dB | 0.047 dB | model | met |
+| Controller bench failures, unknown outputs after reset | none | 0, 0 | | | logic | met |
+| Controller routing violations, slack slow / fast with 5 % derate | none, at least 0 ns | 0, 1.013 / 0.178 ns | | | flow | met |
 
 Each drawn block also has a configuration of kind analog with zero DRC errors, an LVS match and one row on that block alone, from its extraction at the three corners.
 
@@ -62,11 +69,11 @@ Each drawn block also has a configuration of kind analog with zero DRC errors, a
 | pa_clamp | gate to vss with sleep high | at most 2000 ohm | 387 ohm | 418 ohm | 380 ohm |
 | ocotillo_pa (drawn macro) | carrier power, code 4 | at least +3 dBm | +7.96 dBm | +6.75 dBm | +8.92 dBm |
 
-Every row that is not met, and every part not built yet (the Verilog-A model, the controller logic and its flow), stands in `signoff/pending` with its best figure and reason. CI prints that list. The corner crossings run outside CI is recorded in `doc/crossings.rst`.
+Every row that is not met stands in `signoff/pending` with its best figure and reason. CI prints that list. The corner crossings run outside CI is recorded in `doc/crossings.rst`, and the long records on the model in `doc/records.rst`.
 
 ## 3 Use
 
-The production trim at tt runs on its own and prints the efficiency, output power, turn-on voltage, drain peak and lowest drain voltage of all eight codes, then the figures at the chosen code.
+The production trim at tt runs on its own on the extracted macro, wiring included. It prints the efficiency, output power, turn-on voltage, drain peak and lowest drain voltage of each code as it is measured, then the chosen code and the figures at it.
 
 ```
 make trim
@@ -78,7 +85,7 @@ The tests are run by one command, which `.ci/run` calls after installing what th
 make test
 ```
 
-`make design` prints the class-E design point, the budget tables and the shunt capacitance against code at the three MIM corners. `make pictures` redraws the layout pictures in `doc/` from the GDS. `make crossings` reruns the corner crossings outside CI and rewrites `doc/crossings.rst` (about 45 minutes on 8 cores).
+`make logic` runs the controller's bench and reset test, and `make flow` takes it through the OpenROAD flow. `make records` runs the long records on the model (code sweeps, load phase at 2:1 and 3:1, an FSK burst spectrum, the band and the network tolerances, about 15 minutes on 3 cores) and rewrites `doc/records/` and `doc/records.rst`. `make plots` redraws the datasheet curves from the last `make signoff` run and those records, and needs matplotlib. `make design` prints the class-E design point, the budget tables and the shunt capacitance against code at the three MIM corners. `make pictures` redraws the layout pictures in `doc/` from the GDS. `make crossings` reruns the corner crossings outside CI and rewrites `doc/crossings.rst` (about 45 minutes on 8 cores).
 
 ## 4 Sign-off
 
@@ -86,11 +93,11 @@ The project needs the `signoff` command, which judges the benches against the lo
 
 | Configuration | Kind | What it judges |
 |---|---|---|
-| `signoff/ocotillo_pa.toml` | models | every row of the specification and the project's own rows, on the extracted blocks, and the planted circuit fault |
+| `signoff/ocotillo_pa.toml` | models | every row of the specification and the project's own rows on the extracted blocks, the model's agreement, the controller's bench, reset test and flow, and the planted circuit, model and logic faults |
 | `signoff/ocotillo_pa_macro.toml` | analog | DRC and LVS of the assembled macro, the carrier row from its extraction, and the planted layout fault |
 | `signoff/pa_switch.toml`, `pa_trim.toml`, `pa_driver.toml`, `pa_buffer.toml`, `pa_clamp.toml` | analog | DRC, LVS and one row of each block |
 
-`signoff/ocotillo_pa.toml` ends `SIGNOFF OPEN`, because every failing item is on the pending list. The others end `SIGNOFF PASS`. The project also needs ngspice 45 with its shared library, Magic, netgen and KLayout as `signoff` calls them, Python 3 with NumPy, and the sky130A kit under `$PDK_ROOT`.
+`signoff/ocotillo_pa.toml` ends `SIGNOFF OPEN`, because every failing item is on the pending list. The others end `SIGNOFF PASS`. The project also needs ngspice 45 with its shared library and its Icarus bridge for d_cosim, Icarus Verilog, OpenVAF, Magic, netgen and KLayout as `signoff` calls them, Yosys and the OpenROAD flow under `$FLOW_HOME`, Python 3 with NumPy, and the sky130A kit under `$PDK_ROOT`.
 
 ## 5 Repository
 
@@ -103,11 +110,14 @@ The repository is laid out as follows.
 | `network/` | feed inductor, pad capacitance, series tank, L-match and loads |
 | `benches/` | ngspice decks, the shared bench circuit and one bench a block |
 | `trim/` | production trim procedure, the trim, vswr and midburst benches, waveform measurements and the ngspice driver |
+| `model/` | Verilog-A switch and trim bank, the model bench that fits and compares them, and the long records |
+| `rtl/`, `tb/` | controller pa_ctrl, its self-checking bench, reference model and reset test |
+| `flow/` | the controller's OpenROAD flow settings, constraints and runner |
 | `design/` | class-E design equations and the design point |
 | `signoff/` | configurations, locked limits copy and pending list |
 | `crossings/` | corner crossings configuration and its runner |
 | `tests/` | unit tests and planted faults |
-| `doc/` | datasheet, design review table, design failure notes, crossings record and layout pictures |
+| `doc/` | datasheet, controller description, design review table, design failure notes, crossings record, model records and the script that draws the datasheet curves |
 
 ## 6 References
 
