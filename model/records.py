@@ -4,6 +4,7 @@
 # ------------------------------------------------------------------------------
 
 import argparse
+import functools
 import csv
 import datetime
 import hashlib
@@ -165,7 +166,9 @@ def provenance(runs):
     return lines
 
 
+@functools.lru_cache(maxsize=None)
 def commit():
+    """The checkout as the run found it; taken once, before any record is written."""
     result = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, capture_output=True, text=True)
     return result.stdout.strip() if result.returncode == 0 else "unknown"
 
@@ -1135,6 +1138,7 @@ def main(argv=None):
     if arguments.bits < 3:
         parser.error("the burst needs at least 3 bits, about 30 us")
 
+    commit()
     try:
         runs = {corner: corner_run(corner) for corner in CORNERS}
         for line in provenance(runs):
