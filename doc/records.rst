@@ -29,21 +29,21 @@ The parameter sets that the records below were run on are listed in the table. T
      - 2
      - 0.044 dB
      - ``7ef0fd54707a``
-     - 2026-12-22 02:32 UTC
+     - 2026-12-22 03:05 UTC
    * - ss_1v62_m20c
      - 1.62 V
      - -20 C
      - 2
      - 0.0503 dB
      - ``9a64eedf10e5``
-     - 2026-12-22 02:32 UTC
+     - 2026-12-22 03:05 UTC
    * - ff_1v98_85c
      - 1.98 V
      - 85 C
      - 1
      - 0.0471 dB
      - ``4f9a5de6b950``
-     - 2026-12-22 02:32 UTC
+     - 2026-12-22 03:05 UTC
 
 Each section below names the checkout and the parameter sets that its record was run on.
 
@@ -56,7 +56,7 @@ Each row is held to +3 dBm of output power and 9.5 V of drain peak, and the chos
 
 ``make records-code`` sweeps the eight codes at 50 ohm at each corner's own supply and temperature.
 
-The record was run at checkout ``2b7f129-dirty`` on the parameter sets ``7ef0fd54707a`` (tt), ``9a64eedf10e5`` (ss_1v62_m20c), ``4f9a5de6b950`` (ff_1v98_85c) of section 1.
+The record was run at checkout ``2de4c9a`` on the parameter sets ``7ef0fd54707a`` (tt), ``9a64eedf10e5`` (ss_1v62_m20c), ``4f9a5de6b950`` (ff_1v98_85c) of section 1.
 
 At tt (1.8 V, 25 C) the chosen code is 2, and the model's highest drain efficiency is at code 6.
 
@@ -243,7 +243,7 @@ At ff_1v98_85c (1.98 V, 85 C) the chosen code is 1, and the model's highest drai
 
 ``make records-load`` runs 24 load reflection phases, every 15 degrees, at 2:1 and at 3:1, at the chosen code and each corner's own supply and temperature. Each load is a resistor in series with an inductor or a capacitor, exact at 403.5 MHz, as in ``network/loads.spice``. The output power is the power taken by the load at the carrier, half the real part of V I*, and the drain peak is over the whole run from rest, enable edge included. The disable edge is not part of this record.
 
-The record was run at checkout ``2b7f129-dirty`` on the parameter sets ``7ef0fd54707a`` (tt), ``9a64eedf10e5`` (ss_1v62_m20c), ``4f9a5de6b950`` (ff_1v98_85c) of section 1.
+The record was run at checkout ``2de4c9a`` on the parameter sets ``7ef0fd54707a`` (tt), ``9a64eedf10e5`` (ss_1v62_m20c), ``4f9a5de6b950`` (ff_1v98_85c) of section 1.
 
 The table gives the extremes over the phases for each corner and VSWR, with the phase at which each occurs. ``doc/records/load_phase.csv`` holds every phase.
 
@@ -306,7 +306,7 @@ At the disable edge the macro turns its snubber on. The model deck holds it as a
 
 The load voltage is sampled at 64 points a carrier period over the whole record, which starts and ends at rest, so no taper is applied and the resolution is the inverse record length. The record is zero-padded to 2.50 kHz bins. The level at each frequency is the power in a 10 kHz rectangular filter around it, from the mean power over the record into 50 ohm, and ``doc/records/spectrum.csv`` holds it from 400 to 407 MHz. The specification sets no limit on the spectrum.
 
-The record was run at checkout ``2b7f129-dirty`` on the parameter set ``7ef0fd54707a`` (tt) of section 1.
+The record was run at checkout ``2de4c9a`` on the parameter set ``7ef0fd54707a`` (tt) of section 1.
 
 The figures of the burst are listed in the table (model, tt).
 
@@ -359,14 +359,14 @@ The figures of the burst are listed in the table (model, tt).
      - 8.197
      - dBm
 
-The last two rows check the file source. At a fixed carrier, with the snubber in place and held off, the burst deck gives the output power of the model bench's own deck. The burst transient took 10.8 minutes on one core.
+The last two rows check the file source. At a fixed carrier, with the snubber in place and held off, the burst deck gives the output power of the model bench's own deck. The burst transient took 10.7 minutes on one core.
 
 5 Band
 ======
 
 ``make records-band`` runs 13 carrier frequencies from 402 to 405 MHz into 50 ohm at each corner, at the code chosen at 403.5 MHz. The gate period is scaled to each frequency with its measured edges unchanged, and the window is the trim bench's, counted in periods of each frequency.
 
-The record was run at checkout ``2b7f129-dirty`` on the parameter sets ``7ef0fd54707a`` (tt), ``9a64eedf10e5`` (ss_1v62_m20c), ``4f9a5de6b950`` (ff_1v98_85c) of section 1.
+The record was run at checkout ``2de4c9a`` on the parameter sets ``7ef0fd54707a`` (tt), ``9a64eedf10e5`` (ss_1v62_m20c), ``4f9a5de6b950`` (ff_1v98_85c) of section 1.
 
 The table gives the range over the band at each corner. ``doc/records/band.csv`` holds every frequency.
 
@@ -407,7 +407,7 @@ The table gives the range over the band at each corner. ``doc/records/band.csv``
 
 ``make records-network`` moves each off-chip part of ``network/`` alone by -10, -5, +5 and +10 % from the value in its file, at tt, 50 ohm and the chosen code, which is held as production would have set it. The loss resistance of each part is left as drawn. The pad capacitance is run at its two extremes, 80 and 120 fF, against the model bench's 100 fF. The production trim, which picks the code on each part with its own network, is not run here, so a turn-on above 0.15 VDD in this table is the shift that the held code leaves.
 
-The record was run at checkout ``2b7f129-dirty`` on the parameter set ``7ef0fd54707a`` (tt) of section 1.
+The record was run at checkout ``2de4c9a`` on the parameter set ``7ef0fd54707a`` (tt) of section 1.
 
 The table gives every run (model, tt). The output change is against the nominal row.
 

@@ -4,9 +4,9 @@
 # ------------------------------------------------------------------------------
 
 import argparse
-import functools
 import csv
 import datetime
+import functools
 import hashlib
 import io
 import json
