@@ -10,8 +10,8 @@
 .subckt pa_trim drain trim0 trim1 trim2 vdd vss
 
 * bit buffers
-XMPB0  t0_b  trim0  vdd  vdd  sky130_fd_pr__pfet_01v8_hvt  w=1     l=0.15  ad=0.29    as=0.29    pd=2.58  ps=2.58
-XMNB0  t0_b  trim0  vss  vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42  ps=1.42
+XMPB0  t0_b  trim0  vdd  vdd  sky130_fd_pr__pfet_01v8_hvt  w=1     l=0.15  ad=0.29    as=0.29    pd=2.58  ps=2.58  $ static, small load on the pin
+XMNB0  t0_b  trim0  vss  vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42  ps=1.42  $ minimum width
 XMPG0  g0    t0_b   vdd  vdd  sky130_fd_pr__pfet_01v8_hvt  w=2     l=0.15  ad=0.58    as=0.58    pd=4.58  ps=4.58  $ holds an on bit
 XMNG0  g0    t0_b   vss  vss  sky130_fd_pr__nfet_01v8      w=4     l=0.15  ad=1.16    as=1.16    pd=8.58  ps=8.58  $ holds an off bit against the coupled swing
 XMPB1  t1_b  trim1  vdd  vdd  sky130_fd_pr__pfet_01v8_hvt  w=1     l=0.15  ad=0.29    as=0.29    pd=2.58  ps=2.58

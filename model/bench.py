@@ -181,10 +181,21 @@ def gate_deck(header, cells, supply, temperature):
     return "\n".join(lines) + "\n"
 
 
-def model_deck(card, gate, supply, temperature, cext):
-    """Switch and trim modules on the same network and loads as pa_bench.spice."""
-    points, delay = fit.gate_pwl(gate, trim.PERIOD)
-    pairs = [f"{time:.6g} {level:.5g}" for time, level in points]
+def gate_lines(gate, period=trim.PERIOD):
+    """The measured gate period as a repeated PWL source, for a carrier of this period."""
+    points, delay = fit.gate_pwl(gate, period)
+    return (["* switch gate as the driver delivers it, one period repeated",
+             "Vgate   g_src   0        pwl("]
+            + [f"+ {time:.6g} {level:.5g}" for time, level in points]
+            + [f"+ ) r=0 td={delay:.6g}"])
+
+
+def model_deck(card, gate, supply, temperature, cext, gate_source=None):
+    """Switch and trim modules on the same network and loads as pa_bench.spice.
+
+    gate_source replaces the measured gate at the carrier, for the records
+    that run another frequency or an FSK burst.
+    """
     lines = [
         "ocotillo_pa Verilog-A model on the output network",
         f".include {card}",
@@ -197,10 +208,7 @@ def model_deck(card, gate, supply, temperature, cext):
         "Vpa     sup_pa  0        {vdd}",
         "Rpa     sup_pa  vdd_pa   0.2",
         "",
-        "* switch gate as the driver delivers it, one period repeated",
-        "Vgate   g_src   0        pwl(",
-        *[f"+ {pair}" for pair in pairs],
-        f"+ ) r=0 td={delay:.6g}",
+        *(gate_source if gate_source is not None else gate_lines(gate)),
         "Rgate   g_src   gate     1",
         "",
         "Nswitch drain   gate     0        pa_switch_model",

@@ -177,8 +177,8 @@ def commit():
 # Decks
 # ==============================================================================
 
-def base_deck(run, cext=PAD_NOMINAL):
-    return bench.model_deck(run["card"], run["gate"], run["supply"], run["temperature"], cext)
+def base_deck(run, cext=PAD_NOMINAL, gate_source=None):
+    return bench.model_deck(run["card"], run["gate"], run["supply"], run["temperature"], cext, gate_source)
 
 
 def append_lines(deck, lines):
@@ -188,30 +188,11 @@ def append_lines(deck, lines):
     return "\n".join(body[:-1] + list(lines) + [".end"]) + "\n"
 
 
-def replace_gate(deck, lines):
-    """The deck with its Vgate PWL block, from Vgate to the closing '+ )' line, replaced by lines."""
-    body = deck.split("\n")
-    starts = [index for index, line in enumerate(body) if line.split()[:1] == ["Vgate"]]
-    if len(starts) != 1:
-        raise RecordError(f"the model deck holds {len(starts)} Vgate sources, not one")
-    ends = [index for index in range(starts[0], len(body)) if body[index].startswith("+ )")]
-    if not ends:
-        raise RecordError("the Vgate source of the model deck has no closing line")
-    return "\n".join(body[:starts[0]] + list(lines) + body[ends[0] + 1:])
-
-
 def replace_include(deck, original, replacement):
     line = f".include {ROOT / original}"
     if deck.split("\n").count(line) != 1:
         raise RecordError(f"the model deck does not include {original} exactly once")
     return deck.replace(line + "\n", f".include {replacement}\n")
-
-
-def gate_source(gate, period):
-    """The model deck's gate PWL for another carrier period, edges unchanged."""
-    points, delay = fit.gate_pwl(gate, period)
-    return (["Vgate   g_src   0        pwl("] + [f"+ {moment:.6g} {level:.5g}" for moment, level in points]
-            + [f"+ ) r=0 td={delay:.6g}"])
 
 
 def load_lines(vswr, phase):
@@ -319,7 +300,7 @@ def fsk_gate(gate, bits, deviation, stop_margin):
 
 def burst_deck(run, gate_file, edges):
     """Model deck with the gate from a file, and the snubber with its own gate."""
-    deck = replace_gate(base_deck(run), [
+    deck = base_deck(run, gate_source=[
         "* switch gate on the FSK carrier phase, from a file",
         "Agate   %v([g_src])  gate_file",
         f".model gate_file filesource (file=\"{gate_file}\" amploffset=[0] amplscale=[1] timeoffset=0",
@@ -415,7 +396,7 @@ def load_point(task):
 
 def band_point(task):
     run, frequency = task["run"], task["frequency"]
-    deck = replace_gate(base_deck(run), gate_source(run["gate"], 1.0 / frequency))
+    deck = base_deck(run, gate_source=bench.gate_lines(run["gate"], 1.0 / frequency))
     record = simulate(WORK / "band", f"{run['corner']}_{frequency / 1e6:.2f}MHz", deck,
                       {"code": run["code"], "load": 0}, STOP_PERIODS / frequency, SETTLED)
     return settled_figures(record, run["supply"], frequency)

@@ -351,17 +351,21 @@ class DeckTest(unittest.TestCase):
         self.deck = records.base_deck(self.run)
 
     def test_gate_at_the_carrier_gives_the_model_deck(self):
-        self.assertEqual(records.replace_gate(self.deck, records.gate_source(GATE, records.trim.PERIOD)), self.deck)
+        lines = records.bench.gate_lines(GATE, records.trim.PERIOD)
+        self.assertEqual(records.base_deck(self.run, gate_source=lines), self.deck)
 
     def test_gate_at_another_frequency(self):
-        deck = records.replace_gate(self.deck, records.gate_source(GATE, 1.0 / 402e6))
+        deck = records.base_deck(self.run, gate_source=records.bench.gate_lines(GATE, 1.0 / 402e6))
         self.assertNotEqual(deck, self.deck)
         self.assertIn(f"+ {1.0 / 402e6:.6g} ", deck)
         self.assertEqual(deck.count("Vgate"), 1)
 
-    def test_deck_without_a_gate_fails(self):
-        with self.assertRaises(records.RecordError):
-            records.replace_gate(self.deck.replace("Vgate", "Vother"), ["Vgate g_src 0 0"])
+    def test_other_gate_source_replaces_the_pwl(self):
+        deck = records.base_deck(self.run, gate_source=["Agate   %v([g_src])  gate_file"])
+        self.assertNotIn("Vgate", deck)
+        self.assertEqual(deck.count("Agate"), 1)
+
+    def test_deck_without_an_end_fails(self):
         with self.assertRaises(records.RecordError):
             records.append_lines(self.deck.replace(".end", ""), ["R1 a 0 1"])
 
