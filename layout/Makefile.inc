@@ -8,7 +8,7 @@ MAGIC_RC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 # Magic exits 0 even when a script stops on an error, so the old GDS is
 # removed first and the new one must exist afterwards.
-build/layout/%.gds build/layout/%.mag: layout/%.tcl
+build/layout/%.gds build/layout/%.mag: layout/%.tcl layout/procs.tcl
 	rm -f build/layout/$*.gds build/layout/$*.mag
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) $< </dev/null
 	test -s build/layout/$*.gds -a -s build/layout/$*.mag

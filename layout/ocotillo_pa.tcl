@@ -2,6 +2,8 @@
 # ocotillo_pa.tcl : Magic layout of the assembled PA macro
 # ------------------------------------------------------------------------------
 
+source [file join [file dirname [info script]] procs.tcl]
+
 set cell ocotillo_pa
 
 # Origins of the five blocks, each as drawn by its own script. The driver
@@ -20,11 +22,6 @@ array set origin {
 set left      -71.5
 set trim_rows {trim0 -23.2 0  trim1 -24.0 1  trim2 -24.8 2}
 
-proc paint_box {layer x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
 # Point of a block, from its own coordinates to the macro's
 proc at {block x y} {
     global origin
@@ -32,32 +29,9 @@ proc at {block x y} {
     return [list [expr {$x + $dx}] [expr {$y + $dy}]]
 }
 
-proc place {block} {
-    global origin
-    lassign $origin($block) x y
-    box values 0 0 0 0
-    getcell $block child 0 0 parent ${x}um ${y}um
-}
-
-proc port_label {name layer x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    label $name c $layer
-    port make
-}
-
 # ==============================================================================
 # Wiring helpers
 # ==============================================================================
-
-# Via centred at x y (um), each metal padded to the via's enclosure
-proc via_at {via x y size pad below above} {
-    foreach {layer half} [list $below $pad $above $pad $via [expr {$size / 2.0}]] {
-        paint_box $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-    }
-}
-
-proc via1_at {x y} { via_at via1 $x $y 0.26 0.16  metal1 metal2 }
-proc via2_at {x y} { via_at via2 $x $y 0.28 0.185 metal2 metal3 }
 
 # metal1 up to metal3
 proc stack_at {x y} {
@@ -87,7 +61,9 @@ snap internal
 # ==============================================================================
 
 foreach block {pa_switch pa_driver pa_trim pa_clamp pa_buffer} {
-    place $block
+    lassign $origin($block) x y
+    box values 0 0 0 0
+    getcell $block child 0 0 parent ${x}um ${y}um
 }
 
 # ==============================================================================

@@ -2,6 +2,8 @@
 # pa_buffer.tcl : Magic layout of the carrier input buffer
 # ------------------------------------------------------------------------------
 
+source [file join [file dirname [info script]] procs.tcl]
+
 set cell pa_buffer
 
 # Column pitch, wire width, and the heights of the vdd rail and the mid wire.
@@ -11,30 +13,6 @@ set pitch       2.1
 set wire        0.23
 set vdd_y       9.17
 set mid_y       3.26
-
-proc paint_box {layer x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
-# Places a generated device with the centre of its FIXED_BBOX at x y (um).
-# The generator puts the FIXED_BBOX corner, not the origin, at the box, and
-# instance boxes come back in internal units of 5 nm.
-proc place {name x y device args} {
-    box values 0 0 0 0
-    magic::gencell sky130::$device $name {*}$args
-    lassign [instance list abutment $name] x1 y1 x2 y2
-    select cell $name
-    move e [expr {round($x * 200 - ($x1 + $x2) / 2.0)}]i
-    move n [expr {round($y * 200 - ($y1 + $y2) / 2.0)}]i
-    select clear
-}
-
-proc port_label {name x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    label $name c metal1
-    port make
-}
 
 file mkdir build/layout
 cd build/layout
@@ -87,10 +65,10 @@ paint_box metal1 0.37 $mid_y [expr {$pitch + 0.115}] [expr {$mid_y + $wire}]
 # Ports, in the order of the schematic
 # ==============================================================================
 
-port_label in  -0.115 3.8 0.115 4.03
-port_label out [expr {$pitch + 0.37}] $mid_y [expr {$pitch + 0.6}] [expr {$mid_y + $wire}]
-port_label vdd 0.9 [expr {$vdd_y - 0.115}] 1.13 [expr {$vdd_y + 0.115}]
-port_label vss 0.9 -0.115 1.13 0.115
+port_label in  metal1 -0.115 3.8 0.115 4.03
+port_label out metal1 [expr {$pitch + 0.37}] $mid_y [expr {$pitch + 0.6}] [expr {$mid_y + $wire}]
+port_label vdd metal1 0.9 [expr {$vdd_y - 0.115}] 1.13 [expr {$vdd_y + 0.115}]
+port_label vss metal1 0.9 -0.115 1.13 0.115
 
 writeall force
 gds write $cell.gds

@@ -2,36 +2,14 @@
 # pa_clamp.tcl : Magic layout of the switch gate clamp
 # ------------------------------------------------------------------------------
 
+source [file join [file dirname [info script]] procs.tcl]
+
 set cell pa_clamp
 
 # resistor at the origin, clamp device to its right, bottom guard rings aligned
 set clamp_x     4.59
 set clamp_y    -3.035
 set wire        0.23
-
-proc paint_box {layer x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
-# Places a generated device with the centre of its FIXED_BBOX at x y (um).
-# The generator puts the FIXED_BBOX corner, not the origin, at the box, and
-# instance boxes come back in internal units of 5 nm.
-proc place {name x y device args} {
-    box values 0 0 0 0
-    magic::gencell sky130::$device $name {*}$args
-    lassign [instance list abutment $name] x1 y1 x2 y2
-    select cell $name
-    move e [expr {round($x * 200 - ($x1 + $x2) / 2.0)}]i
-    move n [expr {round($y * 200 - ($y1 + $y2) / 2.0)}]i
-    select clear
-}
-
-proc port_label {name x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    label $name c metal1
-    port make
-}
 
 file mkdir build/layout
 cd build/layout
@@ -81,9 +59,9 @@ paint_box metal1 $sleep_left [expr {$clamp_y + 1.1}] [expr {$sleep_left + $wire}
 # Ports, in the order of the schematic
 # ==============================================================================
 
-port_label gate  3.4 2.6 3.63 2.83
-port_label sleep $sleep_left -0.23 [expr {$sleep_left + $wire}] 0.0
-port_label vss   0.0 -4.78 0.23 -4.55
+port_label gate  metal1 3.4 2.6 3.63 2.83
+port_label sleep metal1 $sleep_left -0.23 [expr {$sleep_left + $wire}] 0.0
+port_label vss   metal1 0.0 -4.78 0.23 -4.55
 
 writeall force
 gds write $cell.gds

@@ -2,6 +2,8 @@
 # pa_driver.tcl : Magic layout of the enable logic and switch driver
 # ------------------------------------------------------------------------------
 
+source [file join [file dirname [info script]] procs.tcl]
+
 set cell pa_driver
 
 # The vdd rail sits above the 20 um watchdog resistor, whose vss guard metal
@@ -11,34 +13,6 @@ set gap        0.52
 set wide_gap   1.0
 set strap      2.0
 array set track {A 10.4 B 11.0 C 11.6 D 12.2 E 12.8}
-
-proc paint_box {layer x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
-# Places a generated device centred on x with the bottom or top edge of its
-# FIXED_BBOX at y, and returns that box in um. The generator puts the box
-# corner, not the origin, at the cursor, and boxes come back in 5 nm units.
-proc place {name x edge y device args} {
-    box values 0 0 0 0
-    magic::gencell sky130::$device $name {*}$args
-    lassign [instance list abutment $name] x1 y1 x2 y2
-    set half [expr {($y2 - $y1) / 400.0}]
-    set centre [expr {$edge eq "bottom" ? $y + $half : $y - $half}]
-    select cell $name
-    move e [expr {round($x * 200 - ($x1 + $x2) / 2.0)}]i
-    move n [expr {round($centre * 200 - ($y1 + $y2) / 2.0)}]i
-    select clear
-    lassign [instance list abutment $name] x1 y1 x2 y2
-    return [list [expr {$x1 / 200.0}] [expr {$y1 / 200.0}] [expr {$x2 / 200.0}] [expr {$y2 / 200.0}]]
-}
-
-proc port_label {name layer x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    label $name c $layer
-    port make
-}
 
 # Next column centre from the right edge of the last one. The usual gap
 # lets the n-wells of neighbouring PMOS merge while their n-tap rings keep
@@ -57,13 +31,6 @@ proc column {half {space {}}} {
 # Wiring helpers
 # ==============================================================================
 
-# via1 with 0.32 um landing pads on both metals
-proc via {x y} {
-    paint_box metal1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    paint_box metal2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    paint_box via1   [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-
 # channel track over the listed x, with a via at each
 proc wire {name args} {
     global track
@@ -71,14 +38,8 @@ proc wire {name args} {
     set xs [lsort -real $args]
     paint_box metal2 [expr {[lindex $xs 0] - 0.16}] [expr {$y - 0.16}] [expr {[lindex $xs end] + 0.16}] [expr {$y + 0.16}]
     foreach x $xs {
-        via $x $y
+        via1_at $x $y
     }
-}
-
-# via1 down a source or drain finger of a multi-finger device
-proc finger_via {x y1 y2} {
-    paint_box metal1 [expr {$x - 0.13}] [expr {$y1 - 0.03}] [expr {$x + 0.13}] [expr {$y2 + 0.03}]
-    paint_box via1   [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2
 }
 
 proc min_max {a b} {
@@ -87,12 +48,12 @@ proc min_max {a b} {
 
 # single-finger devices: side is -1 for the left contact, 1 for the right
 proc nmos {name x w} {
-    place $name $x bottom 0 sky130_fd_pr__nfet_01v8 w $w l 0.15 nf 1 guard 1 topc 1 botc 0 viagb 100
+    place -edge bottom $name $x 0 sky130_fd_pr__nfet_01v8 w $w l 0.15 nf 1 guard 1 topc 1 botc 0 viagb 100
 }
 
 proc pmos {name x w {device sky130_fd_pr__pfet_01v8_hvt}} {
     global vdd_y
-    place $name $x top $vdd_y $device w $w l 0.15 nf 1 guard 1 topc 0 botc 1 viagt 100
+    place -edge top $name $x $vdd_y $device w $w l 0.15 nf 1 guard 1 topc 0 botc 1 viagt 100
 }
 
 proc to_vss {x side} {
@@ -209,7 +170,7 @@ paint_box metal1 0 [expr {$vdd_y - 0.115}] $right [expr {$vdd_y + 0.4}]
 # Fingers alternate their gate contacts top and bottom at l = 0.15 um, so
 # each device gets a strap on both ends and a joining bar on its inner side.
 set x $x_damp
-lassign [place XMND $x bottom 0 sky130_fd_pr__nfet_01v8 \
+lassign [place -edge bottom XMND $x 0 sky130_fd_pr__nfet_01v8 \
     w 4 l 0.15 nf 2 guard 1 topc 1 botc 1 viagb 100] - y1 - y2
 set nd0 [expr {($y1 + $y2) / 2 - 2}]
 set nd1 [expr {$nd0 + 4}]
@@ -219,7 +180,7 @@ paint_box metal1 [expr {$x - 0.385}] 0.395 [expr {$x + 1.0}] 0.625
 paint_box metal1 [expr {$x + 0.095}] [expr {$npad - 0.115}] [expr {$x + 1.48}] [expr {$npad + 0.115}]
 paint_box metal1 [expr {$x + 0.77}] 0.395 [expr {$x + 1.0}] [expr {$npad + 0.115}]
 
-lassign [place XMPD $x top $vdd_y sky130_fd_pr__pfet_01v8 \
+lassign [place -edge top XMPD $x $vdd_y sky130_fd_pr__pfet_01v8 \
     w 8 l 0.15 nf 4 guard 1 topc 1 botc 1 viagt 100] - y1 - y2
 set pd0 [expr {($y1 + $y2) / 2 - 4}]
 set pd1 [expr {$pd0 + 8}]
@@ -236,21 +197,21 @@ paint_box metal1 [expr {$x + 1.25}] [expr {$npad - 0.115}] [expr {$x + 1.48}] [e
 # sources to the rails on metal2, drains out to the damp strap
 foreach dx {-0.48 0.48} {
     set xs [expr {$x + $dx}]
-    finger_via $xs [expr {$nd0 + 0.03}] [expr {$nmid - 0.2}]
-    via $xs -0.13
+    column_via $xs [expr {$nd0 + 0.03}] [expr {$nmid - 0.2}]
+    via1_at $xs -0.13
     paint_box metal2 [expr {$xs - 0.13}] -0.29 [expr {$xs + 0.13}] [expr {$nmid - 0.17}]
 }
-finger_via $x [expr {$nmid + 0.2}] [expr {$nd1 - 0.03}]
+column_via $x [expr {$nmid + 0.2}] [expr {$nd1 - 0.03}]
 paint_box metal2 0 [expr {$nmid + 0.17}] [expr {$x + 0.13}] $nd1
 
 foreach dx {-0.96 0 0.96} {
     set xs [expr {$x + $dx}]
-    finger_via $xs [expr {$pmid + 0.2}] [expr {$pd1 - 0.03}]
-    via $xs [expr {$vdd_y + 0.13}]
+    column_via $xs [expr {$pmid + 0.2}] [expr {$pd1 - 0.03}]
+    via1_at $xs [expr {$vdd_y + 0.13}]
     paint_box metal2 [expr {$xs - 0.13}] [expr {$pmid + 0.17}] [expr {$xs + 0.13}] [expr {$vdd_y + 0.29}]
 }
 foreach dx {-0.48 0.48} {
-    finger_via [expr {$x + $dx}] [expr {$pd0 + 0.03}] [expr {$pmid - 0.2}]
+    column_via [expr {$x + $dx}] [expr {$pd0 + 0.03}] [expr {$pmid - 0.2}]
 }
 paint_box metal2 0 $pd0 [expr {$x + 0.61}] [expr {$pmid - 0.17}]
 
@@ -302,17 +263,17 @@ bar $x -1 2 2
 to_vss $x 1
 p_riser $x 1 2 $track(A)
 
-lassign [place XRL $x_rl bottom 0 sky130_fd_pr__res_high_po_0p35 \
+lassign [place -edge bottom XRL $x_rl 0 sky130_fd_pr__res_high_po_0p35 \
     w 0.35 l 8 guard 1 viagb 100] - y1 - y2
 paint_box metal1 [expr {$x_rl - 0.125}] [expr {$y2 - 0.6}] [expr {$x_rl + 0.125}] $vdd_y
 set y_lr [expr {$y1 + 2.4}]
-via $x_rl $y_lr
+via1_at $x_rl $y_lr
 paint_box metal2 [expr {$x_rl - 0.16}] $y_lr [expr {$x_rl + 0.16}] [expr {$track(A) + 0.16}]
 paint_box metal2 [expr {$x_wdl + 0.325}] [expr {$track(A) - 0.16}] $x_rl [expr {$track(A) + 0.16}]
-via [expr {$x_wdl + 0.485}] $track(A)
+via1_at [expr {$x_wdl + 0.485}] $track(A)
 
 # MOS capacitors of both watchdogs
-lassign [place XMCH $x_cap bottom 0 sky130_fd_pr__nfet_01v8 \
+lassign [place -edge bottom XMCH $x_cap 0 sky130_fd_pr__nfet_01v8 \
     w 3 l 4 nf 1 guard 1 topc 1 botc 0 viagb 100] - y1 - y2
 foreach side {-1 1} {
     set xs [expr {$x_cap + $side * 2.145}]
@@ -321,7 +282,7 @@ foreach side {-1 1} {
 set x_hb_cap [expr {$x_cap - 1}]
 paint_box metal1 [expr {$x_hb_cap - 0.115}] [expr {$y2 - 0.51}] [expr {$x_hb_cap + 0.115}] [expr {$track(A) + 0.16}]
 
-lassign [place XMCL $x_cap top $vdd_y sky130_fd_pr__pfet_01v8 \
+lassign [place -edge top XMCL $x_cap $vdd_y sky130_fd_pr__pfet_01v8 \
     w 3 l 4 nf 1 guard 1 topc 0 botc 1 viagt 100] - y1 - y2
 foreach side {-1 1} {
     set xs [expr {$x_cap + $side * 2.145}]
@@ -339,7 +300,7 @@ wire B $x_lbinv $x_lb_cap [expr {$x_wdl - 0.485}]
 # The far end of the resistor goes to vss down the guard ring's left metal,
 # so that no metal2 crosses the tracks over it. That metal alone meets the
 # rail, because viagb with viagl puts two contacts too close at the corner.
-lassign [place XRH $x_rh bottom 0 sky130_fd_pr__res_high_po_0p35 \
+lassign [place -edge bottom XRH $x_rh 0 sky130_fd_pr__res_high_po_0p35 \
     w 0.35 l 20 guard 1 viagl 100] - y1 - y2
 paint_box metal1 [expr {$x_rh - 0.7}] [expr {$y2 - 0.825}] [expr {$x_rh + 0.125}] [expr {$y2 - 0.595}]
 paint_box metal1 [expr {$x_rh - 0.125}] 1.2 [expr {$x_wdh - 0.105}] 1.43
@@ -440,7 +401,7 @@ nmos XMN2 $x 6.4
 to_vss $x -1
 n_riser $x 1 6.4 $track(A)
 
-lassign [place XMP2 $x top $vdd_y sky130_fd_pr__pfet_01v8_hvt \
+lassign [place -edge top XMP2 $x $vdd_y sky130_fd_pr__pfet_01v8_hvt \
     w 4 l 0.15 nf 4 guard 1 topc 1 botc 1 viagt 100] - y1 - y2
 set pd0 [expr {($y1 + $y2) / 2 - 2}]
 set pd1 [expr {$pd0 + 4}]
@@ -454,12 +415,12 @@ paint_box metal1 [expr {$x - 0.115}] [expr {6.4 + 0.75}] [expr {$x + 0.115}] $pb
 
 foreach dx {-0.96 0 0.96} {
     set xs [expr {$x + $dx}]
-    finger_via $xs [expr {$pmid + 0.2}] [expr {$pd1 - 0.03}]
-    via $xs [expr {$vdd_y + 0.13}]
+    column_via $xs [expr {$pmid + 0.2}] [expr {$pd1 - 0.03}]
+    via1_at $xs [expr {$vdd_y + 0.13}]
     paint_box metal2 [expr {$xs - 0.13}] [expr {$pmid + 0.17}] [expr {$xs + 0.13}] [expr {$vdd_y + 0.29}]
 }
 foreach dx {-0.48 0.48} {
-    finger_via [expr {$x + $dx}] [expr {$pd0 + 0.03}] [expr {$pmid - 0.2}]
+    column_via [expr {$x + $dx}] [expr {$pd0 + 0.03}] [expr {$pmid - 0.2}]
 }
 paint_box metal2 [expr {$x - 0.61}] $pd0 [expr {$x + 0.645}] [expr {$pmid - 0.17}]
 paint_box metal2 [expr {$x + 0.325}] $track(A) [expr {$x + 0.645}] $pd0
@@ -472,7 +433,7 @@ wire B [expr {$x_inv1 + 0.485}] $x_inv2
 set x $x_inv3
 set wn 4.67
 set wp 6.5
-lassign [place XMN3 $x bottom 0 sky130_fd_pr__nfet_01v8 \
+lassign [place -edge bottom XMN3 $x 0 sky130_fd_pr__nfet_01v8 \
     w $wn l 0.15 nf 6 guard 1 topc 1 botc 1 viagb 100] - y1 - y2
 set nd0 [expr {($y1 + $y2 - $wn) / 2}]
 set nd1 [expr {$nd0 + $wn}]
@@ -482,7 +443,7 @@ set ntop [expr {$y2 - 0.51}]
 paint_box metal1 [expr {$x - 1.96}] [expr {$nbot - 0.115}] [expr {$x + 0.865}] [expr {$nbot + 0.115}]
 paint_box metal1 [expr {$x - 1.96}] [expr {$ntop - 0.115}] [expr {$x + 1.345}] [expr {$ntop + 0.115}]
 
-lassign [place XMP3 $x top $vdd_y sky130_fd_pr__pfet_01v8_hvt \
+lassign [place -edge top XMP3 $x $vdd_y sky130_fd_pr__pfet_01v8_hvt \
     w $wp l 0.15 nf 16 guard 1 topc 1 botc 1 viagt 100] - y1 - y2
 set pd0 [expr {($y1 + $y2 - $wp) / 2}]
 set pd1 [expr {$pd0 + $wp}]
@@ -502,11 +463,11 @@ wire A [expr {$x_inv2 + 0.485}] $x_n2_gate
 for {set i 0} {$i <= 6} {incr i} {
     set xs [expr {$x + ($i - 3) * 0.48}]
     if {$i % 2 == 0} {
-        finger_via $xs [expr {$nd0 + 0.03}] [expr {$nmid - 0.2}]
-        via $xs -0.13
+        column_via $xs [expr {$nd0 + 0.03}] [expr {$nmid - 0.2}]
+        via1_at $xs -0.13
         paint_box metal2 [expr {$xs - 0.13}] -0.29 [expr {$xs + 0.13}] [expr {$nmid - 0.17}]
     } else {
-        finger_via $xs [expr {$nmid + 0.2}] [expr {$nd1 - 0.03}]
+        column_via $xs [expr {$nmid + 0.2}] [expr {$nd1 - 0.03}]
     }
 }
 paint_box metal2 [expr {$x - 1.09}] [expr {$nmid + 0.17}] $right $nd1
@@ -514,11 +475,11 @@ paint_box metal2 [expr {$x - 1.09}] [expr {$nmid + 0.17}] $right $nd1
 for {set i 0} {$i <= 16} {incr i} {
     set xs [expr {$x + ($i - 8) * 0.48}]
     if {$i % 2 == 0} {
-        finger_via $xs [expr {$pmid + 0.2}] [expr {$pd1 - 0.03}]
-        via $xs [expr {$vdd_y + 0.13}]
+        column_via $xs [expr {$pmid + 0.2}] [expr {$pd1 - 0.03}]
+        via1_at $xs [expr {$vdd_y + 0.13}]
         paint_box metal2 [expr {$xs - 0.13}] [expr {$pmid + 0.17}] [expr {$xs + 0.13}] [expr {$vdd_y + 0.29}]
     } else {
-        finger_via $xs [expr {$pd0 + 0.03}] [expr {$pmid - 0.2}]
+        column_via $xs [expr {$pd0 + 0.03}] [expr {$pmid - 0.2}]
     }
 }
 paint_box metal2 [expr {$x - 3.97}] $pd0 $right [expr {$pmid - 0.17}]

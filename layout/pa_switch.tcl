@@ -2,6 +2,8 @@
 # pa_switch.tcl : Magic layout of the class-E switch and snubber
 # ------------------------------------------------------------------------------
 
+source [file join [file dirname [info script]] procs.tcl]
+
 set cell pa_switch
 
 # switch guard ring corner, snubber device corners
@@ -23,46 +25,13 @@ set resistor_x  6.37
 set stack_x     40.97
 set stack_y     15.405
 
-proc paint_box {layer x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
-# Places a generated device with the centre of its FIXED_BBOX at x y (um),
-# mirrored left to right (turn sideways) or turned clockwise by turn degrees.
-# The generator puts the FIXED_BBOX corner, not the origin, at the box, and
-# instance boxes come back in internal units of 5 nm.
-proc place {name x y turn device args} {
-    box values 0 0 0 0
-    magic::gencell sky130::$device $name {*}$args
-    select cell $name
-    if {$turn eq "sideways"} {
-        sideways
-    } elseif {$turn != 0} {
-        clockwise $turn
-    }
-    lassign [instance list abutment $name] x1 y1 x2 y2
-    move e [expr {round($x * 200 - ($x1 + $x2) / 2.0)}]i
-    move n [expr {round($y * 200 - ($y1 + $y2) / 2.0)}]i
-    select clear
-}
-
-proc port_label {name layer x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    label $name c $layer
-    port make
-}
+# The via1 on a 0.23 um column is wider than the column, so metal1 is
+# widened around it to keep the overlap on every side.
+set column_metal 0.29
 
 # Source and drain columns of a generated MOS, counted from the left
 proc column_x {origin index} {
     return [expr {$origin + 0.67 + $index * $::pitch}]
-}
-
-# Via1 on a 0.23 um column. The via is wider than the column, so metal1 is
-# widened around it to keep the overlap on every side.
-proc column_via {x y1 y2} {
-    paint_box metal1 [expr {$x - 0.145}] [expr {$y1 - 0.03}] [expr {$x + 0.145}] [expr {$y2 + 0.03}]
-    paint_box via1   [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2
 }
 
 file mkdir build/layout
@@ -76,19 +45,19 @@ snap internal
 # ==============================================================================
 
 # Gate contacted at both ends of the 25 fingers, guard ring on metal1 below
-place XMSW [expr {$switch_w / 2}] [expr {$switch_y + $switch_h / 2}] 0 \
+place XMSW [expr {$switch_w / 2}] [expr {$switch_y + $switch_h / 2}] \
     sky130_fd_pr__nfet_g5v0d10v5 w $finger l 0.5 nf $fingers guard 1 topc 1 botc 1 viagb 100
 
 # XCS1's pickup is set 0.2 um further out than the generator's 1.2 um, so that
 # its metal4 (sn1) clears XCS2's cap2m by 1.36 um. Magic's cap2m.11 asks for
 # 1.34 um from cap2m to any metal4 that is not its bottom plate.
-place XCS1 $stack_x $stack_y 270 sky130_fd_pr__cap_mim_m3_1 w 30 l 30 end_spacing 1.4
-place XCS2 $stack_x $stack_y sideways sky130_fd_pr__cap_mim_m3_2 w 30 l 30
+place -turn 270 XCS1 $stack_x $stack_y sky130_fd_pr__cap_mim_m3_1 w 30 l 30 end_spacing 1.4
+place -turn sideways XCS2 $stack_x $stack_y sky130_fd_pr__cap_mim_m3_2 w 30 l 30
 
 # snubber resistor and NMOS above the switch, guard rings on metal1 facing
-place XRS [expr {$resistor_x + 1.99}] [expr {$damper_y + 4.045}] 0 \
+place XRS [expr {$resistor_x + 1.99}] [expr {$damper_y + 4.045}] \
     sky130_fd_pr__res_high_po_2p85 w 2.85 l 2.8 guard 1 viagr 100
-place XMD [expr {$damper_x + 4.62}] [expr {$damper_y + 5.81}] 0 \
+place XMD [expr {$damper_x + 4.62}] [expr {$damper_y + 5.81}] \
     sky130_fd_pr__nfet_g5v0d10v5 w 10 l 0.5 nf 10 guard 1 topc 1 botc 0 viagl 100 viagr 100
 
 # ==============================================================================
@@ -136,9 +105,9 @@ paint_box metal4 $drain_left $drain_bottom $drain_east $drain_top
 for {set index 0} {$index <= $fingers} {incr index} {
     set x [column_x 0 $index]
     if {$index % 2 == 0} {
-        column_via $x [expr {$switch_y + 1.0}] [expr {$source_top - 0.15}]
+        column_via $x [expr {$switch_y + 1.0}] [expr {$source_top - 0.15}] $column_metal
     } else {
-        column_via $x [expr {$drain_bottom + 0.15}] [expr {$drain_top - 0.05}]
+        column_via $x [expr {$drain_bottom + 0.15}] [expr {$drain_top - 0.05}] $column_metal
     }
 }
 
@@ -165,9 +134,9 @@ paint_box metal2 [column_x $damper_x -0.2] $damper_vss_bottom $spine_right $damp
 for {set index 0} {$index <= 10} {incr index} {
     set x [column_x $damper_x $index]
     if {$index % 2 == 0} {
-        column_via $x [expr {$damper_vss_bottom + 0.1}] [expr {$damper_vss_top - 0.15}]
+        column_via $x [expr {$damper_vss_bottom + 0.1}] [expr {$damper_vss_top - 0.15}] $column_metal
     } else {
-        column_via $x [expr {$sn2_bottom + 0.1}] [expr {$sn2_top - 0.1}]
+        column_via $x [expr {$sn2_bottom + 0.1}] [expr {$sn2_top - 0.1}] $column_metal
     }
 }
 

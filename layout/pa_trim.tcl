@@ -2,6 +2,8 @@
 # pa_trim.tcl : Magic layout of the drain trim MIM bank
 # ------------------------------------------------------------------------------
 
+source [file join [file dirname [info script]] procs.tcl]
+
 set cell pa_trim
 
 # Unit pitch of the array. A slot holds a MIM and, for a used unit, its
@@ -32,41 +34,6 @@ set array_map {
     {D D  B0 D  D}
     {D B2 B1 B2 D}
     {D D  D  D  D}
-}
-
-proc paint_box {layer x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
-# Via centred at x y (um), each metal padded by the kit's extra overlap
-proc via_at {via x y size pad below above} {
-    foreach {layer half} [list $below $pad $above $pad $via [expr {$size / 2.0}]] {
-        paint_box $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-    }
-}
-
-proc via1_at {x y} { via_at via1 $x $y 0.26 0.16  metal1 metal2 }
-proc via2_at {x y} { via_at via2 $x $y 0.28 0.185 metal2 metal3 }
-proc via4_at {x y} { via_at via4 $x $y 1.2  0.6   metal4 metal5 }
-
-# Places a generated device with the centre of its FIXED_BBOX at x y (um).
-# The generator puts the FIXED_BBOX corner, not the origin, at the box, and
-# instance boxes come back in internal units of 5 nm.
-proc place {name x y device args} {
-    box values 0 0 0 0
-    magic::gencell sky130::$device $name {*}$args
-    lassign [instance list abutment $name] x1 y1 x2 y2
-    select cell $name
-    move e [expr {round($x * 200 - ($x1 + $x2) / 2.0)}]i
-    move n [expr {round($y * 200 - ($y1 + $y2) / 2.0)}]i
-    select clear
-}
-
-proc port_label {name layer x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    label $name c $layer
-    port make
 }
 
 file mkdir build/layout

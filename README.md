@@ -106,7 +106,7 @@ The repository is laid out as follows.
 | Path | Contents |
 |---|---|
 | `cells/` | one subcircuit a block, and the top netlist `ocotillo_pa.spice` |
-| `layout/` | one Magic Tcl script a block and one for the macro, their make rules, and the picture script |
+| `layout/` | one Magic Tcl script a block and one for the macro, the drawing procs they share, their make rules, and the picture script |
 | `network/` | feed inductor, pad capacitance, series tank, L-match and loads |
 | `benches/` | ngspice decks, the shared bench circuit and one bench a block |
 | `trim/` | production trim procedure, the trim, vswr and midburst benches, waveform measurements and the ngspice driver |
