@@ -57,7 +57,7 @@ XMNO   ok    ok_b     vss  vss  sky130_fd_pr__nfet_01v8      w=1  l=0.15  ad=0.2
 * ==============================================================================
 
 * enable gate, NAND2 of carrier and ok
-XMPA  nand  in    vdd  vdd  sky130_fd_pr__pfet_01v8_hvt  w=2     l=0.15  nf=1   ad=0.58   as=0.58   pd=4.58   ps=4.58   $ carrier edge into the first inverter
+XMPA  nand  in    vdd  vdd  sky130_fd_pr__pfet_01v8_hvt  w=4     l=0.15  nf=1   ad=1.16   as=1.16   pd=8.58   ps=8.58   $ rise as fast as the NMOS stack falls, so hvt at ss cannot stretch the gate pulse
 XMPB  nand  ok    vdd  vdd  sky130_fd_pr__pfet_01v8_hvt  w=1     l=0.15  nf=1   ad=0.29   as=0.29   pd=2.58   ps=2.58   $ static input
 XMNA  nand  in    na   vss  sky130_fd_pr__nfet_01v8      w=2     l=0.15  nf=1   ad=0.58   as=0.58   pd=4.58   ps=4.58   $ carrier next to the output
 XMNB  na    ok    vss  vss  sky130_fd_pr__nfet_01v8      w=2     l=0.15  nf=1   ad=0.58   as=0.58   pd=4.58   ps=4.58
@@ -67,11 +67,11 @@ XMP1  n1    nand  vdd  vdd  sky130_fd_pr__pfet_01v8_hvt  w=4     l=0.15  nf=1   
 XMN1  n1    nand  vss  vss  sky130_fd_pr__nfet_01v8      w=1.6   l=0.15  nf=1   ad=0.464  as=0.464  pd=3.78   ps=3.78   $ equal rise and fall
 
 * second inverter
-XMP2  n2    n1    vdd  vdd  sky130_fd_pr__pfet_01v8_hvt  w=16    l=0.15  nf=4   ad=2.32   as=3.48   pd=17.16  ps=25.74  $ taper of 4 from the output inverter
+XMP2  n2    n1    vdd  vdd  sky130_fd_pr__pfet_01v8_hvt  w=24    l=0.15  nf=4   ad=3.48   as=5.22   pd=25.16  ps=37.74  $ n2 rises as fast as it falls into the output inverter
 XMN2  n2    n1    vss  vss  sky130_fd_pr__nfet_01v8      w=6.4   l=0.15  nf=1   ad=1.856  as=1.856  pd=13.38  ps=13.38  $ one finger, the 3.2 um bin fails at ff and 85 C
 
 * output inverter
-XMP3  gate  n2    vdd  vdd  sky130_fd_pr__pfet_01v8_hvt  w=104   l=0.15  nf=16  ad=15.08  as=16.96  pd=108.6  ps=122.2  $ 0.55 pF switch gate, rise under 150 ps at ss
+XMP3  gate  n2    vdd  vdd  sky130_fd_pr__pfet_01v8_hvt  w=120   l=0.15  nf=16  ad=17.4   as=19.57  pd=124.6  ps=140.2  $ 0.55 pF switch gate, rise under 150 ps at sf, 1.62 V and -20 C
 XMN3  gate  n2    vss  vss  sky130_fd_pr__nfet_01v8      w=28    l=0.15  nf=6   ad=4.06   as=5.413  pd=29.74  ps=39.65  $ fall near 90 ps, ends the on-time cleanly
 
 * ==============================================================================

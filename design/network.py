@@ -133,7 +133,8 @@ def element_values(point):
     feed_reactance = omega * feed_inductance
     shunt = sokal.shunt_capacitance(point.frequency, resistance, point.loaded_quality, feed_inductance)
     tank_inductance = sokal.series_inductance(point.frequency, resistance, point.loaded_quality)
-    tank_capacitance = sokal.series_capacitance(point.frequency, resistance, point.loaded_quality, feed_inductance)
+    tank_capacitance = point.tank_capacitance_ratio * sokal.series_capacitance(
+        point.frequency, resistance, point.loaded_quality, feed_inductance)
     if not (shunt > 0.0 and tank_capacitance > 0.0):
         raise NetworkError(f"Sokal's equations give C1 = {shunt:g} F and C2 = {tank_capacitance:g} F")
 

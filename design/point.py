@@ -18,6 +18,7 @@ class DesignPoint:
     drain_resistance:          float = 185.0       # ohm, C1 large enough to absorb the pad and the drawn switch, under 14 mW
     loaded_quality:            float = 4.0         # tank QL, kept low for the disable-edge peak
     feed_ratio:                float = 12.0        # omega L1 / R, clear of the half-carrier mode; the snubber takes its energy
+    tank_capacitance_ratio:    float = 1.10        # C2 over Sokal's value, a more inductive tank for a gate near 49 % duty
     part_quality:              float = 40.0        # Q of every off-chip L and C at f0
     load_resistance:           float = 50.0        # ohm, 50 ohm system at the output
 

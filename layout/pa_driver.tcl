@@ -380,9 +380,9 @@ p_riser $x 1 1 $track(A)
 n_bridge $x_nand_ok $x_nand_in
 
 set x $x_nand_in
-pair XMNA XMPA $x 2 2
+pair XMNA XMPA $x 2 4
 to_vdd $x -1
-bar $x 1 2 2
+bar $x 1 2 4
 
 wire C $x_snub_ok $x_nand_ok [expr {$x_ok + 0.485}]
 wire D $x_wdl $x_nand_in $x_wdh
@@ -402,9 +402,9 @@ to_vss $x -1
 n_riser $x 1 6.4 $track(A)
 
 lassign [place -edge top XMP2 $x $vdd_y sky130_fd_pr__pfet_01v8_hvt \
-    w 4 l 0.15 nf 4 guard 1 topc 1 botc 1 viagt 100] - y1 - y2
-set pd0 [expr {($y1 + $y2) / 2 - 2}]
-set pd1 [expr {$pd0 + 4}]
+    w 6 l 0.15 nf 4 guard 1 topc 1 botc 1 viagt 100] - y1 - y2
+set pd0 [expr {($y1 + $y2) / 2 - 3}]
+set pd1 [expr {$pd0 + 6}]
 set pmid [expr {($pd0 + $pd1) / 2}]
 set pbot [expr {$y1 + 0.51}]
 set ptop [expr {$y2 - 0.51}]
@@ -432,7 +432,7 @@ wire B [expr {$x_inv1 + 0.485}] $x_inv2
 
 set x $x_inv3
 set wn 4.67
-set wp 6.5
+set wp 7.5
 lassign [place -edge bottom XMN3 $x 0 sky130_fd_pr__nfet_01v8 \
     w $wn l 0.15 nf 6 guard 1 topc 1 botc 1 viagb 100] - y1 - y2
 set nd0 [expr {($y1 + $y2 - $wn) / 2}]

@@ -73,7 +73,8 @@ class FiniteQualityTest(unittest.TestCase):
 
     def test_design_point_values(self):
         # the plan's first point, R = 350 ohm, whose values are quoted in its budget table
-        elements = network.element_values(dataclasses.replace(POINT, drain_resistance=350.0, feed_ratio=4.0))
+        elements = network.element_values(dataclasses.replace(POINT, drain_resistance=350.0, feed_ratio=4.0,
+                                                              tank_capacitance_ratio=1.0))
         self.assertAlmostEqual(elements.feed_inductance * 1e9, 552.2, delta=0.1)
         self.assertAlmostEqual(elements.tank_inductance * 1e9, 552.2, delta=0.1)
         self.assertAlmostEqual(elements.shunt_capacitance * 1e15, 410.0, delta=1.0)

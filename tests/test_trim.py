@@ -136,6 +136,26 @@ class BestCodeTest(unittest.TestCase):
             trim.best_code({code: {"overall_eff_pct": 1.0} for code in range(7)})
 
 
+class PlateauTest(unittest.TestCase):
+
+    def test_codes_within_the_band(self):
+        # 0.04 below the top is in, 0.06 below is out
+        efficiencies = [57.00, 57.14, 57.20, 57.16, 57.10, 56.90, 56.50, 56.00]
+        self.assertEqual(trim.plateau(table(efficiencies)), [2, 3])
+
+    def test_both_orders(self):
+        efficiencies = [57.20, 57.18, 57.16, 57.10, 57.00, 56.90, 56.80, 56.70]
+        self.assertEqual(trim.plateau(table(efficiencies)), [0, 1, 2])
+        self.assertEqual(trim.plateau(table(efficiencies[::-1])), [5, 6, 7])
+
+    def test_a_sharp_top_is_one_code(self):
+        self.assertEqual(trim.plateau(table([50, 51, 52, 53, 52, 51, 50, 49])), [3])
+
+    def test_missing_code_fails(self):
+        with self.assertRaises(trim.TrimError):
+            trim.plateau({code: {"overall_eff_pct": 1.0} for code in range(1, 8)})
+
+
 # ==============================================================================
 # Stimulus and set-up
 # ==============================================================================

@@ -39,6 +39,9 @@ STUCK_CYCLES = 12
 STUCK_ENABLE_OFF = 45e-9
 STUCK_STOP = 70e-9
 
+# codes this close to the top in overall efficiency, in points, form the plateau
+PLATEAU_POINTS = 0.05
+
 # ring-down after each vswr burst, where the snubber gate is judged
 RING_DOWN = 15e-9
 
@@ -210,6 +213,14 @@ def best_code(table):
     return max(CODES, key=lambda code: (table[code]["overall_eff_pct"], -abs(code - 3.5)))
 
 
+def plateau(table):
+    """Codes whose overall efficiency lies within PLATEAU_POINTS of the top, in code order."""
+    if sorted(table) != list(CODES):
+        raise TrimError(f"the code table holds codes {sorted(table)}, not 0 to 7")
+    top = max(table[code]["overall_eff_pct"] for code in CODES)
+    return [code for code in CODES if table[code]["overall_eff_pct"] >= top - PLATEAU_POINTS]
+
+
 TABLE_HEADER = "*  code   overall %   drain %   pout dBm   total mW   turn-on V   turn-on/VDD   peak V   min V"
 
 
@@ -242,9 +253,25 @@ def search(bench, cext):
 
 def trim_bench(bench, supply, temperature, cext):
     chosen, table = search(bench, cext)
-    record = bench.run(supply, temperature, STOP_TIME, load=0, cycles=1e9, stuck=0, cext=cext,
-                       **code_bits(chosen), **bursts(1))
-    result = figures(record)
+
+    # Every plateau code is measured at the corner's own supply and temperature.
+    # At the search conditions the search's own rows serve.
+    at_search = (supply, temperature) == (SEARCH_SUPPLY, SEARCH_TEMPERATURE)
+    measured = {}
+    for code in plateau(table):
+        if at_search:
+            measured[code] = table[code]
+        else:
+            measured[code] = figures(bench.run(supply, temperature, STOP_TIME, load=0, cycles=1e9, stuck=0,
+                                               cext=cext, **code_bits(code), **bursts(1)))
+    print(f"* plateau within {PLATEAU_POINTS:g} points of the top, turn-on at {supply:g} V and {temperature:g} C")
+    print("*  code   overall %   turn-on/VDD")
+    for code, row in measured.items():
+        print(f"*  {code:4d}   {table[code]['overall_eff_pct']:9.3f}   {row['zvs_ratio']:11.3f}")
+    print(f"plateau_codes = {len(measured)}")
+    print(f"plateau_zvs_ratio = {max(row['zvs_ratio'] for row in measured.values()):.5g}")
+
+    result = measured[chosen]
     neighbours = [table[code]["overall_eff_pct"] for code in (chosen - 1, chosen + 1) if code in table]
     print(f"* code {chosen} at {supply:g} V and {temperature:g} C")
     print(f"code = {chosen}")
