@@ -15,7 +15,11 @@ Vrf    rf_src  0      pulse(0 {vdd} 0.5n 100p 100p {period/2 - 100p} {period})
 Rrf    rf_src  in     50
 Cw_rf  in      0      5f
 
-Xdut   in  out  vdd  0  pa_buffer
+* sleep, held low through 1 kohm
+Vsl    sl_src  0      0
+Rsl    sl_src  sleep  1k
+
+Xdut   in  sleep  out  vdd  0  pa_buffer
 
 * driver input: the NAND2 enable gate, with ok high, and both carrier watchdogs
 XLPA   nand  out  vdd  vdd  sky130_fd_pr__pfet_01v8_hvt  w=2    l=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58

@@ -1,18 +1,30 @@
 * ------------------------------------------------------------------------------
-* pa_buffer.spice : carrier input buffer, two inverters
+* pa_buffer.spice : carrier input buffer, gated by sleep
 * ------------------------------------------------------------------------------
 * Diffusion areas and perimeters follow the kit's xschem symbol formula with a
 * 0.29 um contacted diffusion. Every PMOS is hvt, because a regular pfet_01v8
 * leaks about 44 nA/um at ff and 85 C.
+*
+* Sleep holds the output low whatever rf_in does, so the driver's enable gate
+* and watchdogs are static while the synthesizer runs. Low is chosen because
+* sleep can then only end a switch on-time early, as its own path through the
+* driver does, and never start one. A carrier held low trips the stuck-low
+* watchdog, which only turns on the snubber that sleep has already turned on.
 
-.subckt pa_buffer in out vdd vss
+.subckt pa_buffer in sleep out vdd vss
 
-* input inverter
-XMP1  mid  in   vdd  vdd  sky130_fd_pr__pfet_01v8_hvt  w=1.5  l=0.15  ad=0.435  as=0.435  pd=3.58  ps=3.58  $ about 4 fF input, 0.2 ps behind 50 ohm
-XMN1  mid  in   vss  vss  sky130_fd_pr__nfet_01v8      w=0.6  l=0.15  ad=0.174  as=0.174  pd=1.78  ps=1.78  $ puts the trip point near mid-rail
+* sleep inverter
+XMPI  sleep_b  sleep    vdd   vdd  sky130_fd_pr__pfet_01v8_hvt  w=1     l=0.15  ad=0.29    as=0.29    pd=2.58  ps=2.58  $ static node, small
+XMNI  sleep_b  sleep    vss   vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42  ps=1.42  $ minimum width
+
+* input NAND2 of the carrier and not-sleep
+XMP1  mid      in       vdd   vdd  sky130_fd_pr__pfet_01v8_hvt  w=1.5   l=0.15  ad=0.435   as=0.435   pd=3.58  ps=3.58  $ about 3 fF input with XMN1, 0.15 ps behind 50 ohm
+XMPS  mid      sleep_b  vdd   vdd  sky130_fd_pr__pfet_01v8_hvt  w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42  ps=1.42  $ only holds mid high asleep
+XMN1  mid      in       tail  vss  sky130_fd_pr__nfet_01v8      w=0.8   l=0.15  ad=0.232   as=0.232   pd=2.18  ps=2.18  $ with XMNS, trip point near mid-rail
+XMNS  tail     sleep_b  vss   vss  sky130_fd_pr__nfet_01v8      w=1.6   l=0.15  ad=0.464   as=0.464   pd=3.78  ps=3.78  $ twice XMN1, at the rail so the tail floats asleep
 
 * output inverter
-XMP2  out  mid  vdd  vdd  sky130_fd_pr__pfet_01v8_hvt  w=4    l=0.15  ad=1.16   as=1.16   pd=8.58  ps=8.58  $ drives the NAND3 carrier input and its wire
-XMN2  out  mid  vss  vss  sky130_fd_pr__nfet_01v8      w=1.6  l=0.15  ad=0.464  as=0.464  pd=3.78  ps=3.78  $ equal rise and fall into that load
+XMP2  out      mid      vdd   vdd  sky130_fd_pr__pfet_01v8_hvt  w=4     l=0.15  ad=1.16    as=1.16    pd=8.58  ps=8.58  $ drives the NAND3 carrier input and its wire
+XMN2  out      mid      vss   vss  sky130_fd_pr__nfet_01v8      w=1.6   l=0.15  ad=0.464   as=0.464   pd=3.78  ps=3.78  $ equal rise and fall into that load
 
 .ends

@@ -151,12 +151,16 @@ lassign [at pa_driver 37.74 16.115] x en_y
 stack_at $x $en_y
 path3 $left $en_y $x $en_y
 
-# sleep to the driver, then down to the clamp
+# sleep to the driver, then down to the clamp, and back under the carrier
+# riser to the buffer
 lassign [at pa_driver 35.64 14.115] x sleep_y
 lassign [at pa_clamp 4.59 -0.6] clamp_x clamp_y
+lassign [at pa_buffer -4.2 4.05] buffer_x buffer_y
 stack_at $x $sleep_y
 stack_at $clamp_x $clamp_y
+stack_at $buffer_x $buffer_y
 path3 $left $sleep_y $x $sleep_y $x $clamp_y $clamp_x $clamp_y
+path3 $x $clamp_y $buffer_x $buffer_y
 
 # trim bits, one row each to the input of its bit buffer, 4.2 um apart
 foreach {pin y bit} $trim_rows {
@@ -179,16 +183,16 @@ paint_box via1   -1.1 -1.3 19.8 -0.3
 paint_box metal1 -3.3 -12.2 -1.0 1.315
 
 # bus under the buffer and the clamp, on their own rails
-paint_box metal1 -45.5 -13.1 -2.6 -12.4
+paint_box metal1 -49.5 -13.1 -2.6 -12.4
 
 # ==============================================================================
 # Supplies
 # ==============================================================================
 
 # vdd_buf, the buffer rail out to the pin edge
-lassign [at pa_buffer -0.765 9.17] x buf_y
-paint_box metal1 $left [expr {$buf_y - 0.3}] -45.5 [expr {$buf_y + 0.3}]
-paint_box metal1 -45.5 [expr {$buf_y - 0.115}] $x [expr {$buf_y + 0.115}]
+lassign [at pa_buffer -4.965 9.17] x buf_y
+paint_box metal1 $left [expr {$buf_y - 0.3}] [expr {$x - 0.5}] [expr {$buf_y + 0.3}]
+paint_box metal1 [expr {$x - 0.5}] [expr {$buf_y - 0.115}] $x [expr {$buf_y + 0.115}]
 
 # vdd_drv, the driver's top rail and the trim bank's buffer rail, joined by
 # a metal2 bus along the pin edge

@@ -46,51 +46,85 @@ snap internal
 # Devices
 # ==============================================================================
 
+# Columns from the left: sleep inverter, the two sleep devices of the NAND2,
+# the two carrier devices of the NAND2, and the output inverter.
+set sleep_x [expr {-2 * $pitch}]
+set nand_x  [expr {-$pitch}]
+
 # NMOS on the vss rail, gate contact on top
 set nmos {sky130_fd_pr__nfet_01v8 l 0.15 nf 1 guard 1 topc 1 botc 0 viagb 100}
-place XMN1 0      0.93 {*}$nmos w 0.6
-place XMN2 $pitch 1.43 {*}$nmos w 1.6
+place XMNI $sleep_x 0.84 {*}$nmos w 0.42
+place XMNS $nand_x  1.43 {*}$nmos w 1.6
+place XMN1 0        1.03 {*}$nmos w 0.8
+place XMN2 $pitch   1.43 {*}$nmos w 1.6
 
 # PMOS under the vdd rail, gate contact below
 set pmos {sky130_fd_pr__pfet_01v8_hvt l 0.15 nf 1 guard 1 topc 0 botc 1 viagt 100}
-place XMP1 0      [expr {$vdd_y - 1.405}] {*}$pmos w 1.5
-place XMP2 $pitch [expr {$vdd_y - 2.655}] {*}$pmos w 4
+place XMPI $sleep_x [expr {$vdd_y - 1.155}] {*}$pmos w 1
+place XMPS $nand_x  [expr {$vdd_y - 0.865}] {*}$pmos w 0.42
+place XMP1 0        [expr {$vdd_y - 1.405}] {*}$pmos w 1.5
+place XMP2 $pitch   [expr {$vdd_y - 2.655}] {*}$pmos w 4
 
 # ==============================================================================
 # Wiring
 # ==============================================================================
 
-# rails over the guard rings, sources on the left of each column
+# Rails over the guard rings, sources on the left of each column. The carrier
+# NMOS alone takes its source from the sleep NMOS, not from vss.
+set left  [expr {$sleep_x - 0.765}]
 set right [expr {$pitch + 0.765}]
-paint_box metal1 -0.765 -0.115 $right 0.115
-paint_box metal1 -0.765 [expr {$vdd_y - 0.115}] $right [expr {$vdd_y + 0.115}]
-foreach x [list 0 $pitch] {
-    paint_box metal1 [expr {$x - 0.335}] 0.05 [expr {$x - 0.105}] 0.6
+paint_box metal1 $left -0.115 $right 0.115
+paint_box metal1 $left [expr {$vdd_y - 0.115}] $right [expr {$vdd_y + 0.115}]
+foreach x [list $sleep_x $nand_x 0 $pitch] {
+    if {$x != 0} {
+        paint_box metal1 [expr {$x - 0.335}] 0.05 [expr {$x - 0.105}] 0.6
+    }
     paint_box metal1 [expr {$x - 0.335}] [expr {$vdd_y - 0.6}] [expr {$x - 0.105}] [expr {$vdd_y - 0.05}]
 }
 
-# drains on the right of each column, joined by a bar clear of the gate contacts
-foreach {x n_top p_bottom} [list 0 1.075 7.195 $pitch 2.075 4.695] {
-    paint_box metal1 [expr {$x + 0.105}] 0.475 [expr {$x + 0.6}] $n_top
-    paint_box metal1 [expr {$x + 0.105}] $p_bottom [expr {$x + 0.6}] [expr {$vdd_y - 0.475}]
+# drains on the right of each column
+foreach {x nmos_width pmos_width} [list $sleep_x 0.42 1 $nand_x 1.6 0.42 0 0.8 1.5 $pitch 1.6 4] {
+    paint_box metal1 [expr {$x + 0.105}] 0.475 [expr {$x + 0.6}] [expr {0.475 + $nmos_width}]
+    paint_box metal1 [expr {$x + 0.105}] [expr {$vdd_y - 0.475 - $pmos_width}] [expr {$x + 0.6}] [expr {$vdd_y - 0.475}]
+}
+
+# Each inverter's drains are joined by a bar clear of the gate contacts. The
+# sleep devices' drains stay apart, since one is mid and the other the tail.
+foreach x [list $sleep_x 0 $pitch] {
     paint_box metal1 [expr {$x + 0.37}] 0.475 [expr {$x + 0.6}] [expr {$vdd_y - 0.475}]
 }
 
-# in: first inverter gates
-paint_box metal1 -0.115 1.3 0.115 6.9
-
-# mid: first drains to the output gates
+# gates: sleep, sleep_b, in, and mid
+paint_box metal1 [expr {$sleep_x - 0.115}] 1.12 [expr {$sleep_x + 0.115}] 7.3
+paint_box metal1 [expr {$nand_x - 0.115}] 2.3 [expr {$nand_x + 0.115}] 7.9
+paint_box metal1 -0.115 1.5 0.115 6.9
 paint_box metal1 [expr {$pitch - 0.115}] 2.3 [expr {$pitch + 0.115}] 4.4
+
+# sleep_b: inverter drains to the sleep devices' gates
+paint_box metal1 [expr {$sleep_x + 0.37}] $mid_y [expr {$nand_x + 0.115}] [expr {$mid_y + $wire}]
+
+# tail: sleep NMOS drain to the carrier NMOS source
+paint_box metal1 [expr {$nand_x + 0.37}] 0.7 -0.105 [expr {0.7 + $wire}]
+
+# mid: NAND2 drains to the output gates, the sleep PMOS on metal2 over the
+# in wire
 paint_box metal1 0.37 $mid_y [expr {$pitch + 0.115}] [expr {$mid_y + $wire}]
+set hop_y 8.485
+foreach x [list [expr {$nand_x + 0.35}] 0.485] {
+    paint_box metal1 [expr {$x - 0.16}] [expr {$hop_y - 0.16}] [expr {$x + 0.16}] [expr {$hop_y + 0.16}]
+    paint_box via1   [expr {$x - 0.13}] [expr {$hop_y - 0.13}] [expr {$x + 0.13}] [expr {$hop_y + 0.13}]
+}
+paint_box metal2 [expr {$nand_x + 0.19}] [expr {$hop_y - 0.16}] 0.645 [expr {$hop_y + 0.16}]
 
 # ==============================================================================
 # Ports, in the order of the schematic
 # ==============================================================================
 
-port_label in  -0.115 3.8 0.115 4.03
-port_label out [expr {$pitch + 0.37}] $mid_y [expr {$pitch + 0.6}] [expr {$mid_y + $wire}]
-port_label vdd 0.9 [expr {$vdd_y - 0.115}] 1.13 [expr {$vdd_y + 0.115}]
-port_label vss 0.9 -0.115 1.13 0.115
+port_label in    -0.115 3.8 0.115 4.03
+port_label sleep [expr {$sleep_x - 0.115}] 3.94 [expr {$sleep_x + 0.115}] 4.17
+port_label out   [expr {$pitch + 0.37}] $mid_y [expr {$pitch + 0.6}] [expr {$mid_y + $wire}]
+port_label vdd   0.9 [expr {$vdd_y - 0.115}] 1.13 [expr {$vdd_y + 0.115}]
+port_label vss   0.9 -0.115 1.13 0.115
 
 writeall force
 gds write $cell.gds

@@ -189,7 +189,7 @@ class SetUpTest(unittest.TestCase):
             header = pathlib.Path(folder) / "header.spice"
             cells = pathlib.Path(folder) / "cells.spice"
             header.write_text(".param vdd=1.8\n")
-            cells.write_text(".subckt pa_buffer in out vdd vss\n.ends\n")
+            cells.write_text(".subckt pa_buffer in sleep out vdd vss\n.ends\n")
             with mock.patch.dict(os.environ, {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(cells)}):
                 with self.assertRaises(trim.TrimError):
                     trim.deck_text("tt")
