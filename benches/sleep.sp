@@ -1,4 +1,4 @@
-ocotillo_pa power-down and idle current, every code, carrier static high and low
+ocotillo_pa power-down and idle current, every code, carrier static and running
 * ------------------------------------------------------------------------------
 * sleep.sp : supply current asleep, and idle with en and sleep low
 * ------------------------------------------------------------------------------
@@ -53,6 +53,29 @@ foreach state 1 0
   end
 end
 
+* asleep with the carrier running, code 4
+alterparam cycles=1e9
+alterparam asleep=1
+alterparam stuck=0
+alterparam b0=0
+alterparam b1=0
+alterparam b2=1
+reset
+save i(vbuf) i(vdrv) i(vpa)
+tran 5p 100n 0 5p
+
+* Each supply is averaged over the last 20 whole carrier periods before its
+* magnitude is taken, so the charge that the carrier edges couple into a rail
+* and draw back within a period cancels, and no supply offsets another. The
+* period is the carrier source's own, from pa_bench.spice.
+let period = 2.4783891e-9
+let window_start = 20 * period
+let window_stop = 40 * period
+meas tran run_buf avg i(vbuf) from=$&window_start to=$&window_stop
+meas tran run_drv avg i(vdrv) from=$&window_start to=$&window_stop
+meas tran run_pa  avg i(vpa)  from=$&window_start to=$&window_stop
+let sleep_running_ua = (abs(run_buf) + abs(run_drv) + abs(run_pa)) * 1e6
+
 let idd_ua = worst[1] * 1e6
 let idd_best_ua = best[1] * 1e6
 let idle_ua = worst[0] * 1e6
@@ -61,5 +84,6 @@ echo "idd_ua = $&idd_ua"
 echo "idd_best_ua = $&idd_best_ua"
 echo "idle_ua = $&idle_ua"
 echo "idle_best_ua = $&idle_best_ua"
+echo "sleep_running_ua = $&sleep_running_ua"
 .endc
 .end
