@@ -20,8 +20,8 @@ XMNI  sleep_b  sleep    vss   vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  
 * input NAND2 of the carrier and not-sleep
 XMP1  mid      in       vdd   vdd  sky130_fd_pr__pfet_01v8_hvt  w=1.5   l=0.15  ad=0.435   as=0.435   pd=3.58  ps=3.58  $ about 3 fF input with XMN1, 0.15 ps behind 50 ohm
 XMPS  mid      sleep_b  vdd   vdd  sky130_fd_pr__pfet_01v8_hvt  w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42  ps=1.42  $ only holds mid high asleep
-XMN1  mid      in       tail  vss  sky130_fd_pr__nfet_01v8      w=0.8   l=0.15  ad=0.232   as=0.232   pd=2.18  ps=2.18  $ with XMNS, trip point near mid-rail
-XMNS  tail     sleep_b  vss   vss  sky130_fd_pr__nfet_01v8      w=1.6   l=0.15  ad=0.464   as=0.464   pd=3.78  ps=3.78  $ twice XMN1, at the rail so the tail floats asleep
+XMN1  mid      in       tail  vss  sky130_fd_pr__nfet_01v8      w=0.7   l=0.15  ad=0.203   as=0.203   pd=1.98  ps=1.98  $ with XMNS, trip point near mid-rail
+XMNS  tail     sleep_b  vss   vss  sky130_fd_pr__nfet_01v8      w=1.6   l=0.15  ad=0.464   as=0.464   pd=3.78  ps=3.78  $ wide, so XMN1 sets the edge, and at the rail, so the tail floats asleep
 
 * output inverter
 XMP2  out      mid      vdd   vdd  sky130_fd_pr__pfet_01v8_hvt  w=4     l=0.15  ad=1.16    as=1.16    pd=8.58  ps=8.58  $ drives the NAND3 carrier input and its wire

@@ -55,7 +55,7 @@ set nand_x  [expr {-$pitch}]
 set nmos {sky130_fd_pr__nfet_01v8 l 0.15 nf 1 guard 1 topc 1 botc 0 viagb 100}
 place XMNI $sleep_x 0.84 {*}$nmos w 0.42
 place XMNS $nand_x  1.43 {*}$nmos w 1.6
-place XMN1 0        1.03 {*}$nmos w 0.8
+place XMN1 0        0.98 {*}$nmos w 0.7
 place XMN2 $pitch   1.43 {*}$nmos w 1.6
 
 # PMOS under the vdd rail, gate contact below
@@ -83,7 +83,7 @@ foreach x [list $sleep_x $nand_x 0 $pitch] {
 }
 
 # drains on the right of each column
-foreach {x nmos_width pmos_width} [list $sleep_x 0.42 1 $nand_x 1.6 0.42 0 0.8 1.5 $pitch 1.6 4] {
+foreach {x nmos_width pmos_width} [list $sleep_x 0.42 1 $nand_x 1.6 0.42 0 0.7 1.5 $pitch 1.6 4] {
     paint_box metal1 [expr {$x + 0.105}] 0.475 [expr {$x + 0.6}] [expr {0.475 + $nmos_width}]
     paint_box metal1 [expr {$x + 0.105}] [expr {$vdd_y - 0.475 - $pmos_width}] [expr {$x + 0.6}] [expr {$vdd_y - 0.475}]
 }
@@ -97,7 +97,7 @@ foreach x [list $sleep_x 0 $pitch] {
 # gates: sleep, sleep_b, in, and mid
 paint_box metal1 [expr {$sleep_x - 0.115}] 1.12 [expr {$sleep_x + 0.115}] 7.3
 paint_box metal1 [expr {$nand_x - 0.115}] 2.3 [expr {$nand_x + 0.115}] 7.9
-paint_box metal1 -0.115 1.5 0.115 6.9
+paint_box metal1 -0.115 1.4 0.115 6.9
 paint_box metal1 [expr {$pitch - 0.115}] 2.3 [expr {$pitch + 0.115}] 4.4
 
 # sleep_b: inverter drains to the sleep devices' gates
