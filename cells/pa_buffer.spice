@@ -24,7 +24,7 @@ XMN1  mid      in       tail  vss  sky130_fd_pr__nfet_01v8      w=0.7   l=0.15  
 XMNS  tail     sleep_b  vss   vss  sky130_fd_pr__nfet_01v8      w=1.6   l=0.15  ad=0.464   as=0.464   pd=3.78  ps=3.78  $ wide, so XMN1 sets the edge, and at the rail, so the tail floats asleep
 
 * output inverter
-XMP2  out      mid      vdd   vdd  sky130_fd_pr__pfet_01v8_hvt  w=4     l=0.15  ad=1.16    as=1.16    pd=8.58  ps=8.58  $ drives the NAND3 carrier input and its wire
+XMP2  out      mid      vdd   vdd  sky130_fd_pr__pfet_01v8_hvt  w=4     l=0.15  ad=1.16    as=1.16    pd=8.58  ps=8.58  $ drives the NAND2 carrier input, both watchdogs and the wire
 XMN2  out      mid      vss   vss  sky130_fd_pr__nfet_01v8      w=1.6   l=0.15  ad=0.464   as=0.464   pd=3.78  ps=3.78  $ equal rise and fall into that load
 
 .ends
