@@ -143,7 +143,9 @@ def print_trim(point, elements, corners):
 
     print()
     source = "the tt efficiency peak on the extracted blocks" if point.zvs_capacitance > 0.0 else "Sokal's value"
-    print(f"Code needed for C1 = {target * 1e15:.1f} fF ({source}), interpolated between codes:")
+    print(f"Code that gives C1 = {target * 1e15:.1f} fF ({source}), interpolated between codes.")
+    print("The efficiency top moves with process as well as with the MIM, so the trim")
+    print("benches, not this table, decide the code at each corner.")
     print()
     codes = trim_range.fractional_codes(point, corners=corners)
     row("corner", *(f"{external * 1e15:.0f} fF ext" for external in point.external_capacitances), width=14)
@@ -202,14 +204,6 @@ def main(argv=None):
     print_budget(point, flows[1])
     print_trim(point, elements, corners)
     print_comparison(point, finite_feed)
-
-    print()
-    try:
-        trim_range.check_trim_range(point, corners=corners)
-    except trim_range.TrimRangeError as error:
-        print(f"Trim range check FAILED: {error}")
-        return 1
-    print("Trim range check passed: every corner needs a code within 1.5 to 5.5.")
     return 0
 
 

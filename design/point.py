@@ -15,7 +15,7 @@ class DesignPoint:
     supply_high:               float = 1.98        # V, 1.8 V rail plus 10 %
 
     # class-E load
-    drain_resistance:          float = 185.0       # ohm, C1 large enough to absorb the pad and the drawn switch, under 14 mW
+    drain_resistance:          float = 172.0       # ohm, centres the efficiency top of every corner and pad in codes 1 to 6
     loaded_quality:            float = 4.0         # tank QL, kept low for the disable-edge peak
     feed_ratio:                float = 12.0        # omega L1 / R, clear of the half-carrier mode; the snubber takes its energy
     tank_capacitance_ratio:    float = 1.10        # C2 over Sokal's value, a more inductive tank for a gate near 49 % duty

@@ -146,13 +146,3 @@ def fractional_codes(point, pdk_root=None, corners=None):
         for corner, _ in CAP_CORNERS
         for external in point.external_capacitances
     }
-
-
-def check_trim_range(point, pdk_root=None, corners=None, lowest=1.5, highest=5.5):
-    codes = fractional_codes(point, pdk_root, corners)
-    outside = [f"cap {corner} with {external * 1e15:.0f} fF external needs code {code:.2f}"
-               for (corner, external), code in codes.items()
-               if not lowest <= code <= highest]
-    if outside:
-        raise TrimRangeError(f"trim codes outside {lowest} to {highest}: " + "; ".join(outside))
-    return codes

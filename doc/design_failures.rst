@@ -155,3 +155,23 @@ The first switch model held the channel, the body diode and the drain charge, an
 ============================================
 
 The first pa_ctrl took a trim write on any edge in ASLEEP, including the edge on which a request moves it to WAKE, so the trim pins changed on the same edge that sleep fell. The logic bench's pin rule judged trim against sleep before the edge and passed it. Judged against sleep on both sides of the edge, the random run held 25 such edges and one directed case. A write is now taken only when the controller stays in ASLEEP, the reference model and the pin rule were changed to match, and the logic bench reports no failures.
+
+20 Gated buffer stretched the carrier
+=====================================
+
+The first sleep-gated buffer had a 0.8 um carrier NMOS in series with the 1.6 um sleep NMOS. The NAND2's extra capacitance on its output slowed the rising edge by 6 to 14 ps, which raised the extracted buffer duty cycle to 50.77, 51.54 and 50.21 % at tt, ss and ff, and the turn-on voltage at ss from 0.171 to 0.193 VDD (``signoff sim``, trim bench at ss). The carrier NMOS is 0.7 um, which brings the duty cycle back within 0.08 % of the ungated buffer at every corner.
+
+21 hvt PMOS stretched the gate pulse at ss
+==========================================
+
+With the extracted blocks at code 2, the switch gate was high for 56 % of the period at ss, 1.62 V and -20 C, against 54 % at tt and 53 % at ff (scratch runs). The rise delays of the NAND2's 2 um hvt PMOS and of the second inverter's 16 um hvt PMOS lie in the path of the gate's falling edge, and hvt PMOS slow down most at ss and cold, so the pulse stretched most there. A longer on-time leaves the drain less time to ring down to zero, so at ss the turn-on voltage rose by 0.12 VDD a code against 0.04 VDD at ff, and the 1.8 V, 25 C search landed past the codes that switch at zero voltage. XMPA was widened to 4 um and XMP2 to 24 um, so that each PMOS rise matches the NMOS fall of the same stage. The gate is then high for 48.2, 49.2 and 48.2 % of the period at ss, tt and ff.
+
+22 Gate feedthrough lifted the drain at turn-on
+===============================================
+
+With the gate pulse near 49 %, the drain reached zero with zero slope about 100 ps before the gate's mid-rise, and the rising gate then lifted it to 0.33 V through the switch's gate-drain capacitance before the channel conducted. Every code read 0.18 VDD or more at tt, and 0.23 VDD or more at ff (scratch sweeps on the extracted blocks). The drain must still be falling when the gate rises, so that the feedthrough meets a drain on its way down. The tank capacitor was swept at 0.90, 0.95, 1.05 and 1.10 times Sokal's value at tt. A larger capacitor makes the tank more inductive, which delays the drain's return to zero, and at 1.10 times every code from 0 to 5 read at most 0.093 VDD. The tank capacitor is now 1.10 times Sokal's value (``tank_capacitance_ratio`` in ``design/point.py``).
+
+23 Efficiency top at the bottom of the bank after the timing repair
+===================================================================
+
+With the balanced driver of entry 21 and the tank of entry 22, the turn-on voltage was at most 0.07 VDD on codes 0 to 4 at every corner, but the efficiency top sat at code 0 or 1 (ss, tt, ff and the crossings with res and cap swapped, scratch sweeps on the extracted blocks at R = 185 ohm). The top and the window had to move up together by about two codes. A switch narrower by 33 um moved the top up by only one code at tt and cost 0.8 points of overall efficiency. R was lowered instead, which scales every capacitance of the class-E network up and leaves the timing alone. At 165 ohm the tops moved to codes 3 to 7, and the ss crossing with res and cap low was flat from code 4 to code 7. At 175 ohm ss with 100 fF at the drain picked code 1. At 172 ohm the tops lie at codes 1 to 4 over the corners and pads, lowest at ss with 120 fF (code 1, 0.11 points above code 0).

@@ -6,7 +6,7 @@
 
 .subckt pa_feed drain supply
 
-L1    supply  drain  875.65n  $ omega L1 = 12 R, its mode with C1 well below half the carrier
-RP1   supply  drain  88.8k      $ Q = 40 at 403.5 MHz
+L1    supply  drain  814.12n  $ omega L1 = 12 R, its mode with C1 well below half the carrier
+RP1   supply  drain  82.56k   $ Q = 40 at 403.5 MHz
 
 .ends

@@ -6,9 +6,9 @@
 
 .subckt pa_lmatch match out vss
 
-CM    match  m1     3.567p  $ shunt arm
-RCM   m1     vss    2.7645   $ capacitor loss
-LM    match  m2     29.417n  $ series arm
-RLM   m2     out    1.8645    $ inductor loss
+CM    match  m1     3.6311p  $ shunt arm
+RCM   m1     vss    2.7157   $ capacitor loss
+LM    match  m2     27.957n  $ series arm
+RLM   m2     out    1.772    $ inductor loss
 
 .ends

@@ -6,9 +6,9 @@
 
 .subckt pa_tank drain match
 
-L2    drain  t1     291.88n  $ QL R / omega
-RS2   t1     t2     18.5       $ inductor loss
-C2    t2     t3     763.57f  $ Sokal's finite-QL value with the finite-feed term
-RC2   t3     match  12.914   $ capacitor loss
+L2    drain  t1     271.37n  $ QL R / omega
+RS2   t1     t2     17.2     $ inductor loss
+C2    t2     t3     903.41f  $ 1.10 times Sokal's finite-QL value with the finite-feed term
+RC2   t3     match  10.915   $ capacitor loss
 
 .ends

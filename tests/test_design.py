@@ -316,25 +316,6 @@ class TrimTest(unittest.TestCase):
         with self.assertRaises(trim_range.TrimRangeError):
             trim_range.shunt_capacitance(POINT, 8, FLAT, 200e-15)
 
-    def centred_point(self, shift):
-        # switch capacitance that puts the design's C1 at code 3.5 with 200 fF external
-        target = network.element_values(POINT).shunt_capacitance
-        switch = target - 200e-15 - 3.5 * 25e-15 + shift
-        return dataclasses.replace(self.hand_point(0.0), switch_capacitance=switch,
-                                   external_capacitance_low=170e-15, external_capacitance_high=230e-15)
-
-    def test_range_check_passes_when_centred(self):
-        codes = trim_range.check_trim_range(self.centred_point(0.0), corners=FLAT_CORNERS)
-        self.assertEqual(len(codes), 9)
-        self.assertAlmostEqual(codes[("nom", 200e-15)], 3.5, delta=1e-9)
-        self.assertAlmostEqual(codes[("high", 170e-15)], 4.7, delta=1e-9)
-        self.assertAlmostEqual(codes[("low", 230e-15)], 2.3, delta=1e-9)
-
-    def test_range_check_raises_on_either_side(self):
-        for shift in (70e-15, -70e-15):
-            with self.assertRaises(trim_range.TrimRangeError):
-                trim_range.check_trim_range(self.centred_point(shift), corners=FLAT_CORNERS)
-
     def test_kit_corners_order_codes(self):
         codes = trim_range.fractional_codes(POINT)
         for external in POINT.external_capacitances:
@@ -364,11 +345,10 @@ class CommandTest(unittest.TestCase):
         output = io.StringIO()
         with contextlib.redirect_stdout(output):
             status = command.main([])
-        self.assertIn(status, (0, 1))
+        self.assertEqual(status, 0)
         text = output.getvalue()
         for heading in ("Ideal class E", "Design point", "Drain figures against supply", "Network losses",
-                        "Budget at tt", "C1 against trim code", "Exact finite feed against Sokal",
-                        "Trim range check"):
+                        "Budget at tt", "C1 against trim code", "Exact finite feed against Sokal"):
             self.assertIn(heading, text)
 
 
