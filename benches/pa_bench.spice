@@ -1,7 +1,7 @@
 * ------------------------------------------------------------------------------
 * pa_bench.spice : macro with its sources, network and loads
 * ------------------------------------------------------------------------------
-* Shared by the trim, vswr, midburst, carrier and sleep benches, which set
+* Shared by the trim, vswr, midburst, faults, carrier and sleep benches, which set
 * these parameters with alterparam so that one loaded circuit, and one
 * mismatch draw, serves every run of a sample. The supply is the parameter vdd.
 
@@ -14,6 +14,7 @@
 .param load    = 0         $ 0 is 50 ohm, 1 to 4 are 2:1 at 0, 90, 180 and 270 degrees
 .param cycles  = 1e9       $ carrier periods before the carrier stops
 .param stuck   = 0         $ 1 stops the carrier high, 0 low
+.param pause   = 0         $ with stuck 0, periods low before the carrier resumes, 0 for none
 .param asleep  = 0         $ 1 holds sleep high
 .param sleep_at = 1        $ sleep rises here while asleep is 0
 .param cext    = 100f      $ pad, ESD and bond at the drain
@@ -35,7 +36,10 @@ Rpa    sup_pa   vdd_pa   0.2
 * Inputs
 * ==============================================================================
 * carrier, 50 ohm, 100 ps edges
-Vrf    rf_src   0        pulse({stuck*vdd} {(1-stuck)*vdd} 0 100p 100p {period/2-100p} {period} {cycles})
+* A second pulse train in series resumes the carrier after a pause. With
+* pause at 0 its amplitude is zero, and the carrier is the first train alone.
+Vrf    rf_src   rf_mid   pulse({stuck*vdd} {(1-stuck)*vdd} 0 100p 100p {period/2-100p} {period} {cycles})
+Vrf2   rf_mid   0        pulse(0 {pause > 0 ? vdd : 0} {(cycles+pause)*period} 100p 100p {period/2-100p} {period})
 Rrf    rf_src   rf_in    50
 
 * en, four bursts with 200 ps edges, through 1 kohm

@@ -137,6 +137,100 @@ class BestCodeTest(unittest.TestCase):
 
 
 # ==============================================================================
+# Carrier faults
+# ==============================================================================
+
+NAMES = ("stuck_high_peak_v", "pause_one_peak_v")
+LOADS = (0, 1, 2)
+
+
+def fault_peaks(high, pause):
+    peaks = {("stuck_high_peak_v", load): value for load, value in zip(LOADS, high)}
+    peaks.update({("pause_one_peak_v", load): value for load, value in zip(LOADS, pause)})
+    return peaks
+
+
+class WorstPeaksTest(unittest.TestCase):
+
+    def test_known_worst_of_each_case(self):
+        worst = trim.worst_peaks(fault_peaks((7.4, 8.8, 6.7), (7.5, 11.9, 6.8)), NAMES, LOADS)
+        self.assertEqual(worst, {"stuck_high_peak_v": 8.8, "pause_one_peak_v": 11.9})
+
+    def test_unequal_peaks_in_both_orders(self):
+        rising = (6.0, 7.0, 9.6)
+        for high, pause in ((rising, rising[::-1]), (rising[::-1], rising)):
+            worst = trim.worst_peaks(fault_peaks(high, pause), NAMES, LOADS)
+            self.assertEqual(worst, {"stuck_high_peak_v": 9.6, "pause_one_peak_v": 9.6})
+        worst = trim.worst_peaks(fault_peaks((9.49, 9.51, 1.0), (9.51, 9.49, 1.0)), NAMES, LOADS)
+        self.assertEqual(worst, {"stuck_high_peak_v": 9.51, "pause_one_peak_v": 9.51})
+
+    def test_figures_keep_the_case_order(self):
+        worst = trim.worst_peaks(fault_peaks((1.0, 2.0, 3.0), (4.0, 5.0, 6.0)), NAMES[::-1], LOADS)
+        self.assertEqual(list(worst), list(NAMES[::-1]))
+
+    def test_missing_load_fails(self):
+        peaks = fault_peaks((7.4, 8.8, 6.7), (7.5, 11.9, 6.8))
+        del peaks["pause_one_peak_v", 2]
+        with self.assertRaises(trim.TrimError):
+            trim.worst_peaks(peaks, NAMES, LOADS)
+
+    def test_unknown_case_fails(self):
+        peaks = fault_peaks((7.4, 8.8, 6.7), (7.5, 11.9, 6.8))
+        peaks["stuck_low_peak_v", 0] = 7.5
+        with self.assertRaises(trim.TrimError):
+            trim.worst_peaks(peaks, NAMES, LOADS)
+
+    def test_garbled_peak_fails(self):
+        for bad in (float("nan"), float("inf"), "8.1 V", None, True):
+            peaks = fault_peaks((7.4, 8.8, 6.7), (7.5, 11.9, 6.8))
+            peaks["stuck_high_peak_v", 1] = bad
+            with self.assertRaises(trim.TrimError):
+                trim.worst_peaks(peaks, NAMES, LOADS)
+
+
+class FaultCasesTest(unittest.TestCase):
+
+    def test_four_cases_with_their_figures(self):
+        names = [case[0] for case in trim.fault_cases()]
+        self.assertEqual(names, ["stuck_high_peak_v", "stuck_low_peak_v", "pause_one_peak_v", "pause_two_peak_v"])
+
+    def test_stopped_carrier_is_followed_by_en_falling(self):
+        for name, _, stop, edges, carrier in trim.fault_cases()[:2]:
+            self.assertEqual(carrier["pause"], 0)
+            self.assertGreater(edges["off1"], trim.STUCK_CYCLES * trim.PERIOD + 10e-9)
+            self.assertLess(edges["off1"], stop - 10e-9)
+
+    def test_pause_resumes_inside_the_run_with_en_high(self):
+        for name, _, stop, edges, carrier in trim.fault_cases()[2:]:
+            self.assertEqual(carrier["stuck"], 0)
+            resume = (trim.STUCK_CYCLES + carrier["pause"]) * trim.PERIOD
+            self.assertLess(resume + 5 * trim.PERIOD, stop)
+            self.assertGreater(edges["off1"], stop)
+
+    def test_pause_lengths(self):
+        pauses = [carrier["pause"] for _, _, _, _, carrier in trim.fault_cases()[2:]]
+        self.assertEqual(pauses, [1, 2])
+
+    def test_faults_follow_nine_periods_of_burst(self):
+        self.assertGreaterEqual(trim.STUCK_CYCLES * trim.PERIOD - trim.ENABLE_AT, 9 * trim.PERIOD)
+
+    def test_runs_are_as_short_as_their_cases(self):
+        stops = [stop for _, _, stop, _, _ in trim.fault_cases()]
+        self.assertAlmostEqual(stops[0], trim.STUCK_ENABLE_OFF + trim.RING_DOWN)
+        for stop, pause in zip(stops[2:], trim.PAUSES):
+            recovery = stop - (trim.STUCK_CYCLES + pause) * trim.PERIOD
+            self.assertGreaterEqual(recovery, trim.PAUSE_RECOVERY)
+            self.assertLess(recovery, trim.PAUSE_RECOVERY + 1e-9)
+
+    def test_stop_times_print_exactly(self):
+        for _, _, stop, _, _ in trim.fault_cases():
+            self.assertEqual(float(f"{stop:g}"), stop)
+
+    def test_every_load_is_run(self):
+        self.assertEqual(sorted(trim.FAULT_LOADS), [0] + sorted(trim.LOAD_PHASES))
+
+
+# ==============================================================================
 # Stimulus and set-up
 # ==============================================================================
 

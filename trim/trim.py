@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------------------
-# trim.py : production trim procedure, trim and vswr benches
+# trim.py : production trim procedure and its command benches
 # ------------------------------------------------------------------------------
 
 import argparse
@@ -34,12 +34,16 @@ BURST_LENGTH = 40e-9
 VSWR_STOP = 4 * BURST_SPACING + 5e-9
 LOAD_PHASES = {1: 0, 2: 90, 3: 180, 4: 270}
 
-# stuck carrier: stops after this many periods, en falls later
+# carrier faults: the carrier stops after this many periods and en falls
+# later, or it pauses low and resumes with en high until the run ends
 STUCK_CYCLES = 12
 STUCK_ENABLE_OFF = 45e-9
-STUCK_STOP = 70e-9
+PAUSES = (1, 2)
+PAUSE_RECOVERY = 20e-9
+FAULT_LOADS = {0: "50 ohm", 1: "0 degrees", 2: "90 degrees", 3: "180 degrees", 4: "270 degrees"}
 
-# ring-down after each vswr burst, where the snubber gate is judged
+# ring-down after en falls, where the vswr bench judges the snubber gate and
+# a stopped-carrier run ends
 RING_DOWN = 15e-9
 
 # sleep raised mid-burst with en high, a quarter and three quarters into a period
@@ -283,12 +287,58 @@ def vswr_bench(bench, supply, temperature, cext):
     print(f"damp_max_v = {max(highs):.5g}")
     print(f"damp_min_v = {min(lows):.5g}")
 
-    for level, name in ((1, "stuck_high_peak_v"), (0, "stuck_low_peak_v")):
-        edges = bursts(1)
-        edges["off1"] = STUCK_ENABLE_OFF
-        record = bench.run(supply, temperature, STUCK_STOP, load=0, cycles=STUCK_CYCLES, stuck=level,
-                           cext=cext, **code_bits(chosen), **edges)
-        print(f"{name} = {measure.peak(record['time'], record['v(drain)'], 0.0, STUCK_STOP):.5g}")
+
+def fault_cases():
+    """Figure name, label, stop time, en edges and carrier parameters of each fault.
+
+    A paused run ends PAUSE_RECOVERY after the carrier resumes, which covers
+    the envelope's overshoot as the burst restarts. Its stop is rounded up to
+    a whole nanosecond, so that the tran command's printed stop time is exact.
+    """
+    stopped = bursts(1)
+    stopped["off1"] = STUCK_ENABLE_OFF
+    stop = STUCK_ENABLE_OFF + RING_DOWN
+    cases = [
+        ("stuck_high_peak_v", "carrier stuck high", stop, stopped, {"stuck": 1, "pause": 0}),
+        ("stuck_low_peak_v", "carrier stuck low", stop, stopped, {"stuck": 0, "pause": 0}),
+    ]
+    for pause, name, label in zip(PAUSES, ("pause_one_peak_v", "pause_two_peak_v"), ("one period", "two periods")):
+        resume = (STUCK_CYCLES + pause) * PERIOD
+        stop = math.ceil((resume + PAUSE_RECOVERY) * 1e9) / 1e9
+        cases.append((name, f"carrier paused {label}", stop, bursts(1), {"stuck": 0, "pause": pause}))
+    return tuple(cases)
+
+
+def worst_peaks(peaks, names, loads):
+    """Highest drain peak of each case over every load, from {(name, load): peak}."""
+    expected = {(name, load) for name in names for load in loads}
+    if set(peaks) != expected:
+        missing = sorted(expected - set(peaks))
+        extra = sorted(set(peaks) - expected, key=str)
+        raise TrimError(f"fault runs do not cover every case and load: missing {missing}, extra {extra}")
+    worst = {}
+    for (name, load), value in peaks.items():
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise TrimError(f"drain peak of {name} at load {load} is not a number: {value!r}")
+        worst[name] = max(worst.get(name, -math.inf), float(value))
+    return {name: worst[name] for name in names}
+
+
+def faults_bench(bench, supply, temperature, cext):
+    chosen, _ = search(bench, cext)
+    print(f"code = {chosen}")
+
+    cases = fault_cases()
+    peaks = {}
+    for name, label, stop, edges, carrier in cases:
+        for load, where in FAULT_LOADS.items():
+            record = bench.run(supply, temperature, stop, load=load, cycles=STUCK_CYCLES, cext=cext,
+                               **carrier, **code_bits(chosen), **edges)
+            peaks[name, load] = measure.peak(record["time"], record["v(drain)"], 0.0, stop)
+            print(f"* load {where:>11}, {label}: drain peak {peaks[name, load]:.3f} V", flush=True)
+
+    for name, value in worst_peaks(peaks, [case[0] for case in cases], tuple(FAULT_LOADS)).items():
+        print(f"{name} = {value:.5g}")
 
 
 def midburst_bench(bench, supply, temperature, cext):
@@ -309,7 +359,7 @@ def midburst_bench(bench, supply, temperature, cext):
 # Main
 # ==============================================================================
 
-BENCHES = {"trim": trim_bench, "vswr": vswr_bench, "midburst": midburst_bench}
+BENCHES = {"trim": trim_bench, "vswr": vswr_bench, "midburst": midburst_bench, "faults": faults_bench}
 
 
 def corner_conditions(arguments):
