@@ -5,7 +5,7 @@
 * gate low whatever en and the carrier do. The snubber gate (damp) is high
 * whenever the switch is not being driven: en low, sleep high, or a carrier
 * that has stopped high or low. A carrier held high is also cut off at the
-* switch gate after about 3 ns, so the feed current cannot run away.
+* switch gate after about 4 ns, so the feed current cannot run away.
 
 .subckt pa_driver in en sleep gate damp vdd vss
 
@@ -20,24 +20,29 @@ XMNS  sleep_b  sleep  vss  vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=
 * its output, reset fast by the other leg on every carrier edge. MOS gate
 * capacitance is used rather than MIM, because the kit pairs high resistance
 * with high MIM capacitance and the RC would then spread by 25 % each way.
+* The switching transistor of the timed leg sits on the rail and the resistor
+* on the output side. With the resistor on the rail, the transistor's source
+* rode on the resistor drop, and its body effect at ss and -20 C made the
+* timing 45 % longer than at ff, against 18 % now.
 
-* carrier high too long, hb falls after about 3 ns
+* carrier high too long, the switch is cut about 3.7 ns after the carrier rises
 XMPH   hb   in   vdd  vdd  sky130_fd_pr__pfet_01v8      w=2     l=0.15  ad=0.58    as=0.58    pd=4.58  ps=4.58  $ full reset in a carrier low half
-XMNH   hb   in   hr   vss  sky130_fd_pr__nfet_01v8      w=2     l=0.15  ad=0.58    as=0.58    pd=4.58  ps=4.58  $ small against the resistor
-XRH    hr   vss  vss  sky130_fd_pr__res_high_po  w=0.35  l=20                                                       $ 19.5 kohm
+XMNH   hr   in   vss  vss  sky130_fd_pr__nfet_01v8      w=2     l=0.15  ad=0.58    as=0.58    pd=4.58  ps=4.58  $ small against the resistor
+XRH    hb   hr   vss  sky130_fd_pr__res_high_po  w=0.35  l=20                                                       $ 20.8 kohm, cut within 4.4 ns at ss, so the feed current stays small
 XMCH   vss  hb   vss  vss  sky130_fd_pr__nfet_01v8      w=3     l=4     ad=0.87    as=0.87    pd=6.58  ps=6.58  $ 100 fF, inverted over the whole fall
 XMPH1  h    hb   vdd  vdd  sky130_fd_pr__pfet_01v8_hvt  w=1     l=0.15  ad=0.29    as=0.29    pd=2.58  ps=2.58
 XMNH1  h    hb   vss  vss  sky130_fd_pr__nfet_01v8      w=1     l=0.15  ad=0.29    as=0.29    pd=2.58  ps=2.58  $ trips low, so a normal half period leaves margin
 XMPH2  h_b  h    vdd  vdd  sky130_fd_pr__pfet_01v8_hvt  w=1     l=0.15  ad=0.29    as=0.29    pd=2.58  ps=2.58
 XMNH2  h_b  h    vss  vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42  ps=1.42
 
-* carrier low too long, lb rises after about 2.2 ns
-XRL    vdd  lr   vss  sky130_fd_pr__res_high_po  w=0.35  l=8                                                        $ 8 kohm, no false trip at ff in a normal low half-period
-XMPL   lb   in   lr   vdd  sky130_fd_pr__pfet_01v8      w=2     l=0.15  ad=0.58    as=0.58    pd=4.58  ps=4.58
+* carrier low too long, damp rises about 1.9 ns after the carrier falls, before
+* the drain's second pulse when the switch misses its turn-on
+XMPL   lr   in   vdd  vdd  sky130_fd_pr__pfet_01v8      w=4     l=0.15  ad=1.16    as=1.16    pd=8.58  ps=8.58  $ small against the resistor
+XRL    lr   lb   vss  sky130_fd_pr__res_high_po  w=0.35  l=14                                                       $ 14.9 kohm, no false trip at ff below a 1.5 ns low half
 XMNL   lb   in   vss  vss  sky130_fd_pr__nfet_01v8      w=2     l=0.15  ad=0.58    as=0.58    pd=4.58  ps=4.58  $ full reset in a carrier high half
 XMCL   vdd  lb   vdd  vdd  sky130_fd_pr__pfet_01v8      w=3     l=4     ad=0.87    as=0.87    pd=6.58  ps=6.58  $ inverted over the whole rise
-XMPL1  l_b  lb   vdd  vdd  sky130_fd_pr__pfet_01v8_hvt  w=1     l=0.15  ad=0.29    as=0.29    pd=2.58  ps=2.58
-XMNL1  l_b  lb   vss  vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42  ps=1.42
+XMPL1  l_b  lb   vdd  vdd  sky130_fd_pr__pfet_01v8      w=6     l=0.15  ad=1.74    as=1.74    pd=12.58 ps=12.58 $ trips near 1.2 V, where lb still rises fast
+XMNL1  l_b  lb   vss  vss  sky130_fd_pr__nfet_01v8      w=1     l=0.15  ad=0.29    as=0.29    pd=2.58  ps=2.58  $ pulls l_b down within 0.1 ns of the trip
 
 * ==============================================================================
 * Run permission, NAND3 of en, not-sleep and not-stuck-high
@@ -77,13 +82,14 @@ XMN3  gate  n2    vss  vss  sky130_fd_pr__nfet_01v8      w=28    l=0.15  nf=6   
 * ==============================================================================
 * Snubber gate, low only while the switch is being driven
 * ==============================================================================
-* The NAND2 of ok and not-stuck-low drives only the run inverter, so it is 1 um.
-XMPR1  run_b  ok     vdd  vdd  sky130_fd_pr__pfet_01v8_hvt  w=1     l=0.15  nf=1  ad=0.29    as=0.29    pd=2.58   ps=2.58
-XMPR2  run_b  l_b    vdd  vdd  sky130_fd_pr__pfet_01v8_hvt  w=1     l=0.15  nf=1  ad=0.29    as=0.29    pd=2.58   ps=2.58
+* NAND2 of ok and not-stuck-low, then the run inverter. The turn-on edge of the
+* snubber (run_b rising, run falling) is the fast one.
+XMPR1  run_b  ok     vdd  vdd  sky130_fd_pr__pfet_01v8_hvt  w=2     l=0.15  nf=1  ad=0.58    as=0.58    pd=4.58   ps=4.58   $ drives the run inverter's 4 um NMOS
+XMPR2  run_b  l_b    vdd  vdd  sky130_fd_pr__pfet_01v8_hvt  w=2     l=0.15  nf=1  ad=0.58    as=0.58    pd=4.58   ps=4.58   $ as XMPR1
 XMNR1  run_b  ok     r1   vss  sky130_fd_pr__nfet_01v8      w=1     l=0.15  nf=1  ad=0.29    as=0.29    pd=2.58   ps=2.58
 XMNR2  r1     l_b    vss  vss  sky130_fd_pr__nfet_01v8      w=1     l=0.15  nf=1  ad=0.29    as=0.29    pd=2.58   ps=2.58
-XMPR   run    run_b  vdd  vdd  sky130_fd_pr__pfet_01v8_hvt  w=2     l=0.15  nf=1  ad=0.58    as=0.58    pd=4.58   ps=4.58   $ the snubber must be on before the last drain pulse rings
-XMNR   run    run_b  vss  vss  sky130_fd_pr__nfet_01v8      w=1     l=0.15  nf=1  ad=0.29    as=0.29    pd=2.58   ps=2.58
+XMPR   run    run_b  vdd  vdd  sky130_fd_pr__pfet_01v8_hvt  w=2     l=0.15  nf=1  ad=0.58    as=0.58    pd=4.58   ps=4.58   $ snubber off at burst start, not timed
+XMNR   run    run_b  vss  vss  sky130_fd_pr__nfet_01v8      w=4     l=0.15  nf=1  ad=1.16    as=1.16    pd=8.58   ps=8.58   $ 40 um of output stage within 60 ps, before the second drain pulse
 XMPD   damp   run    vdd  vdd  sky130_fd_pr__pfet_01v8      w=32    l=0.15  nf=4  ad=4.64    as=6.96    pd=33.16  ps=49.74  $ holds damp at the rail while the ring couples in
 XMND   damp   run    vss  vss  sky130_fd_pr__nfet_01v8      w=8     l=0.15  nf=2  ad=1.16    as=2.32    pd=8.58   ps=17.16  $ holds the snubber off during a burst
 

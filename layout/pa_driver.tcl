@@ -262,23 +262,23 @@ paint_box metal2 0 [expr {$nmid + 0.17}] $strap [expr {$pmid - 0.17}]
 
 # run inverter
 set x $x_run
-pair XMNR XMPR $x 1 2
+pair XMNR XMPR $x 4 2
 to_vss $x -1
 to_vdd $x -1
-bar $x 1 1 2
+bar $x 1 4 2
 
 # NAND2 of l_b and ok, series NMOS joined by r1
 set x $x_snub_lb
-pair XMNR2 XMPR2 $x 1 1
+pair XMNR2 XMPR2 $x 1 2
 to_vss $x -1
 to_vdd $x -1
-p_riser $x 1 1 $track(B)
+p_riser $x 1 2 $track(B)
 n_bridge $x_snub_lb $x_snub_ok
 
 set x $x_snub_ok
-pair XMNR1 XMPR1 $x 1 1
+pair XMNR1 XMPR1 $x 1 2
 to_vdd $x -1
-bar $x 1 1 1
+bar $x 1 1 2
 
 wire A $x_run_gate [expr {$x_run + 0.485}]
 wire B $x_run [expr {$x_snub_ok + 0.485}] [expr {$x_snub_lb + 0.485}]
@@ -289,22 +289,24 @@ wire B $x_run [expr {$x_snub_ok + 0.485}] [expr {$x_snub_lb + 0.485}]
 
 # l_b inverter
 set x $x_lbinv
-pair XMNL1 XMPL1 $x 0.42 1
+pair XMNL1 XMPL1 $x 1 6 sky130_fd_pr__pfet_01v8
 to_vss $x -1
 to_vdd $x -1
-bar $x 1 0.42 1
+bar $x 1 1 6
 wire A $x_snub_lb [expr {$x + 0.485}]
 
-# carrier inverter, poly resistor in the PMOS source
+# carrier inverter, poly resistor between the PMOS drain (lr) and lb
 set x $x_wdl
-pair XMNL XMPL $x 2 2 sky130_fd_pr__pfet_01v8
-bar $x -1 2 2
+pair XMNL XMPL $x 2 4 sky130_fd_pr__pfet_01v8
+n_riser $x -1 2 $track(B)
 to_vss $x 1
-p_riser $x 1 2 $track(A)
+to_vdd $x -1
+p_riser $x 1 4 $track(A)
 
+# The far end reaches lb on track B by metal1 over the resistor body.
 lassign [place XRL $x_rl bottom 0 sky130_fd_pr__res_high_po_0p35 \
-    w 0.35 l 8 guard 1 viagb 100] - y1 - y2
-paint_box metal1 [expr {$x_rl - 0.125}] [expr {$y2 - 0.6}] [expr {$x_rl + 0.125}] $vdd_y
+    w 0.35 l 14 guard 1 viagb 100] - y1 - y2
+paint_box metal1 [expr {$x_rl - 0.125}] [expr {$track(B) - 0.16}] [expr {$x_rl + 0.125}] [expr {$y2 - 0.6}]
 set y_lr [expr {$y1 + 2.4}]
 via $x_rl $y_lr
 paint_box metal2 [expr {$x_rl - 0.16}] $y_lr [expr {$x_rl + 0.16}] [expr {$track(A) + 0.16}]
@@ -330,24 +332,27 @@ foreach side {-1 1} {
 set x_lb_cap [expr {$x_cap + 1}]
 paint_box metal1 [expr {$x_lb_cap - 0.115}] [expr {$track(B) - 0.16}] [expr {$x_lb_cap + 0.115}] [expr {$y1 + 0.515}]
 
-wire B $x_lbinv $x_lb_cap [expr {$x_wdl - 0.485}]
+wire B $x_lbinv $x_lb_cap [expr {$x_wdl - 0.485}] $x_rl
 
 # ==============================================================================
 # Carrier high watchdog
 # ==============================================================================
 
-# The far end of the resistor goes to vss down the guard ring's left metal,
-# so that no metal2 crosses the tracks over it. That metal alone meets the
-# rail, because viagb with viagl puts two contacts too close at the corner.
+# The far end of the resistor reaches hb on track A by metal1 over the
+# resistor body, so that no metal2 crosses the tracks over it. The guard
+# ring's left metal alone meets the rail, because viagb with viagl puts two
+# contacts too close at the corner.
 lassign [place XRH $x_rh bottom 0 sky130_fd_pr__res_high_po_0p35 \
     w 0.35 l 20 guard 1 viagl 100] - y1 - y2
-paint_box metal1 [expr {$x_rh - 0.7}] [expr {$y2 - 0.825}] [expr {$x_rh + 0.125}] [expr {$y2 - 0.595}]
+paint_box metal1 [expr {$x_rh - 0.125}] [expr {$track(A) - 0.16}] [expr {$x_rh + 0.125}] [expr {$y2 - 0.595}]
 paint_box metal1 [expr {$x_rh - 0.125}] 1.2 [expr {$x_wdh - 0.105}] 1.43
 
+# carrier inverter, NMOS drain (hr) on the left, source on vss
 set x $x_wdh
 pair XMNH XMPH $x 2 2 sky130_fd_pr__pfet_01v8
 to_vdd $x -1
-bar $x 1 2 2
+to_vss $x 1
+p_riser $x 1 2 $track(A)
 
 # hb to h
 set x $x_hinv
@@ -355,7 +360,7 @@ pair XMNH1 XMPH1 $x 1 1
 to_vss $x -1
 to_vdd $x -1
 bar $x 1 1 1
-wire A $x_hb_cap $x_hinv [expr {$x_wdh + 0.485}]
+wire A $x_hb_cap $x_rh $x_hinv [expr {$x_wdh + 0.485}]
 
 # h to h_b
 set x $x_hbinv
