@@ -5,7 +5,7 @@ Ocotillo PA datasheet
 1 Description
 =============
 
-Ocotillo PA is a class-E power amplifier macro on SKY130 for 402 to 405 MHz constant-envelope FSK bursts. A 275 um nfet_g5v0d10v5 switch is driven rail to rail from the 1.8 V rail by a tapered inverter chain, and its drain carries a 3-bit trimmed MIM bank and a gated snubber. The off-chip network is a feed inductor of 12 R over omega, a series tank of loaded Q 4 and a low-pass L-match into 50 ohm, for R = 185 ohm at the drain. The macro is drawn in Magic from the kit's device generators and measures 128.0 by 81.4 um. It is sequenced by the controller pa_ctrl (section 6), a small synchronous block in the chip's 1.8 V logic.
+Ocotillo PA is a class-E power amplifier macro on SKY130 for 402 to 405 MHz constant-envelope FSK bursts. A 275 um nfet_g5v0d10v5 switch is driven rail to rail from the 1.8 V rail by a tapered inverter chain, and its drain carries a 3-bit trimmed MIM bank and a gated snubber. The off-chip network is a feed inductor of 12 R over omega, a series tank of loaded Q 4 and a low-pass L-match into 50 ohm, for R = 172 ohm at the drain. The tank capacitor is 1.10 times Sokal's value, so that the drain is still falling when the gate rises. The macro is drawn in Magic from the kit's device generators and measures 128.0 by 81.4 um. It is sequenced by the controller pa_ctrl (section 6), a small synchronous block in the chip's 1.8 V logic.
 
 2 Characteristics
 =================
@@ -182,7 +182,7 @@ The macro has the pins below. Logic inputs are 1.8 V CMOS levels.
      - high to transmit
    * - sleep
      - input
-     - high in power-down, holds the switch gate low whatever en and rf_in do
+     - high in power-down, holds the switch gate low whatever en and rf_in do, and stops the input buffer
    * - trim0, trim1, trim2
      - input
      - shunt capacitance code, trim2 is the MSB, changed only while asleep
@@ -219,12 +219,12 @@ The drain rises while the switch is off, peaks near 3.5 VDD and returns to zero 
 4.3 Snubber
 -----------
 
-The snubber gate is high whenever the switch is not being driven, so the snubber loads the drain in the same edge that stops the drive: when en falls, when sleep rises, when the carrier has stayed high for about 3 ns, or when it has stayed low for about 2.2 ns. Its 3.7 pF MIM blocks DC, so it may stay on between bursts and asleep with no feed current. A carrier held high is also cut off at the switch gate by the same watchdog, so the feed current cannot run away.
+The snubber gate is high whenever the switch is not being driven, so the snubber loads the drain in the same edge that stops the drive: when en falls, when sleep rises, when the carrier has stayed high for about 3.7 ns, or when it has stayed low for about 1.9 ns (tt). Its 3.7 pF MIM blocks DC, so it may stay on between bursts and asleep with no feed current. A carrier held high is also cut off at the switch gate by the same watchdog, so the feed current cannot run away.
 
 4.4 Power-down
 --------------
 
-Sleep enters the run permission of the driver directly and also drives the clamp, so the switch gate is held low during power-up before any controller has reset. The watchdogs are static when the carrier is static, so power-down and idle currents are leakage only. With the synthesizer running, the carrier buffer and the watchdogs keep switching whatever sleep does, so the sleep and idle figures need the carrier stopped.
+Sleep enters the run permission of the driver directly and also drives the clamp, so the switch gate is held low during power-up before any controller has reset. Sleep also gates the input buffer, whose output is then held low, so asleep the buffer, the watchdogs and the enable gate are static whether the carrier runs or not, and the power-down current is leakage only. While idle (en and sleep low) the buffer and the watchdogs still follow the carrier, so the idle figure needs the carrier stopped.
 
 4.5 Sequencing
 --------------
@@ -244,7 +244,7 @@ The macro needs the following from its controller, and pa_ctrl provides each. Th
    * - the trim code changes only while asleep
      - burst bench (reset returns the code to 4 during the ring-down)
    * - en falls when the carrier is lost
-     - stuck_carrier_high and stuck_carrier_low (the watchdogs act within a few nanoseconds, before any controller)
+     - stuck_carrier_high, stuck_carrier_low, carrier_pause_one and carrier_pause_two, into every load (the watchdogs act within a few nanoseconds, before any controller)
 
 5 Trim
 ======
@@ -439,7 +439,7 @@ The routed block holds 122 cells, 17 of them registers, in 1107 um2 of a 50 um c
 7 Off-chip network
 ==================
 
-Every inductor and capacitor has a Q of 40 at 403.5 MHz. The values come from ``python3 -m design --spice`` for R = 185 ohm, a loaded Q of 4 and a feed inductor of 12 R over omega, and are given in the table below.
+Every inductor and capacitor has a Q of 40 at 403.5 MHz. The values come from ``python3 -m design --spice`` for R = 172 ohm, a loaded Q of 4, a feed inductor of 12 R over omega and a tank capacitor of 1.10 times Sokal's value, and are given in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -448,24 +448,24 @@ Every inductor and capacitor has a Q of 40 at 403.5 MHz. The values come from ``
      - Value
      - Loss
    * - Feed inductor L1
-     - 875.7 nH
-     - 88.8 kohm in parallel
+     - 814.1 nH
+     - 82.6 kohm in parallel
    * - Tank inductor L2
-     - 291.9 nH
-     - 18.5 ohm in series
+     - 271.4 nH
+     - 17.2 ohm in series
    * - Tank capacitor C2
-     - 763.6 fF
-     - 12.9 ohm in series
+     - 903.4 fF
+     - 10.9 ohm in series
    * - L-match shunt capacitor
-     - 3.567 pF
-     - 2.76 ohm in series
+     - 3.631 pF
+     - 2.72 ohm in series
    * - L-match series inductor
-     - 29.42 nH
-     - 1.86 ohm in series
+     - 27.96 nH
+     - 1.77 ohm in series
 
 The pad, ESD and bond capacitance at the drain must lie within 80 to 120 fF, because it is part of the class-E shunt capacitance that the trim centres. The trim benches at both ends of that range are rows of the CI run (section 2).
 
-The tolerances below hold output power within the limits and the turn-on voltage within 0.15 VDD at the code that production chose with the nominal network. They come from ``make records-network`` (model, tt, each part moved alone by -10, -5, +5 and +10 %, ``doc/records.rst`` section 6). The series tank sets the resonance and is the tightest. Its inductor at -5 % leaves the drain 0.18 VDD above zero at turn-on, and tolerances between 0 and -5 % were not run.
+The tolerances below were found for the previous revision (R = 185 ohm, tank capacitor at Sokal's value, the earlier driver) and were not rerun on this one (``signoff/pending``, row records). They held output power within the limits and the turn-on voltage within 0.15 VDD at the code that production chose with the nominal network. They come from ``make records-network`` (model, tt, each part moved alone by -10, -5, +5 and +10 %, ``doc/records.rst`` section 6). The series tank sets the resonance and is the tightest. Its inductor at -5 % leaves the drain 0.18 VDD above zero at turn-on, and tolerances between 0 and -5 % were not run.
 
 .. list-table::
    :header-rows: 1

@@ -175,3 +175,32 @@ With the gate pulse near 49 %, the drain reached zero with zero slope about 100 
 ===================================================================
 
 With the balanced driver of entry 21 and the tank of entry 22, the turn-on voltage was at most 0.07 VDD on codes 0 to 4 at every corner, but the efficiency top sat at code 0 or 1 (ss, tt, ff and the crossings with res and cap swapped, scratch sweeps on the extracted blocks at R = 185 ohm). The top and the window had to move up together by about two codes. A switch narrower by 33 um moved the top up by only one code at tt and cost 0.8 points of overall efficiency. R was lowered instead, which scales every capacitance of the class-E network up and leaves the timing alone. At 165 ohm the tops moved to codes 3 to 7, and the ss crossing with res and cap low was flat from code 4 to code 7. At 175 ohm ss with 100 fF at the drain picked code 1. At 172 ohm the tops lie at codes 1 to 4 over the corners and pads, lowest at ss with 120 fF (code 1, 0.11 points above code 0).
+
+24 Carrier stopped or paused low rang the drain into the 2:1 loads
+==================================================================
+
+The faults bench stops the carrier high or low, or pauses it low for one or two periods, into the 50 ohm load and the four 2:1 loads at 1.98 V. With the watchdogs of entry 17 the worst drain peaks were 11.88 V at tt and 14.39 V at ss (stopped or paused low, 0 degree load), and 9.61 V at ss with the carrier stopped high. After the last normal drain pulse the switch misses its next turn-on, and the drain rings up again from zero, peaking 2.3 ns after the last falling carrier edge. The snubber gate reached 1 V only after 2.27, 2.72 and 1.93 ns at tt, ss and ff. The stuck-low watchdog's PMOS sat between its resistor and the timing node, so its source rode on the resistor drop, and its body effect made the delay 45 % longer at ss than at ff. The path from the watchdog to the snubber gate took another 0.7 to 1.0 ns through a 0.42 um NMOS and a 1 um NMOS that discharged 40 um of output stage. The stuck-high watchdog had the same body-effect cause in its NMOS. Three attempts were made (scratch runs on the extracted driver, then the drawn one).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Attempt
+     - Result
+     - What remained
+   * - Stuck-low resistor shortened to 5 um, then 3 um
+     - 7.79 V at 0 degrees, tt, with 5 um
+     - the timing node peaked at 1.25 V in normal running against a trip near 1.3 V, and 3 um tripped at tt
+   * - Watchdog transistors moved onto the supply rails with the resistor on the output side, faster comparator and run path, comparators of 2 um regular, 1 um hvt and 6 um regular PMOS compared
+     - ss/ff delay spread from 1.45 to 1.18, snubber on 2.07 ns after the last fall at ss with the 2 um comparator
+     - the 2 um comparator tripped at ff with a 1.49 ns low half
+   * - Kept: 6 um regular PMOS and 1 um NMOS comparator with a 14 um resistor, the stuck-high NMOS on the rail with its 20 um resistor, run NAND PMOS of 2 um and run NMOS of 4 um
+     - snubber on after 1.85, 1.96 and 1.83 ns, stuck high cut after 3.69, 4.40 and 3.29 ns at tt, ss and ff; every fault case at most 9.22 V
+     - overall efficiency 0.35 points lower at every code and idle current 0.25 uA at ff, from the faster timing node and the regular-Vt comparator
+
+The extracted driver runs clear of a false trip with a low half-period up to about 1.49 ns at tt and ff, 20 % longer than normal. The schematic driver, without the drawn wiring, trips on a low half of 1.36 ns, the same dependence on wiring as entry 17.
+
+25 Paused-carrier runs stopped short of their window
+====================================================
+
+The first faults run failed because the stop time of a paused-carrier run was not a round number. ngspice prints the tran stop time with six digits (5.46964e-08), which is shorter than the requested 5.469641e-08, so the measurement window fell outside the record. The stop time is rounded up to a whole nanosecond, and a unit test checks that every stop time prints exactly.

@@ -193,3 +193,43 @@ The plan of pa_ctrl (doc/controller.rst) was reviewed before it was built, by re
      - Logic bench pin rule (trim never changes unless sleep is high before and after the edge).
 
 The cases that came out clean were a normal burst, the ring-down wait, tx_req falling in each state, a one-clock burst, back-to-back bursts, en rising onto a carrier already stuck high or low (the macro keeps the switch off), a carrier_valid that glitches low in RUN or flickers (lost blocks a restart), reset asserted in WAKE, STOP or ASLEEP, reset released near a clock edge, power-up with reset held and the clock stopped, metastability on carrier_valid (latency only), output glitches (every output is a register) and unknown outputs after reset.
+
+6 Review of the drawn macro
+===========================
+
+The drawn macro was reviewed on its own extraction, wiring included, with the project's trim module, network and benches. Each finding below was reproduced on the extracted blocks before it was fixed. "Covered by" names the rows and benches of ``signoff run signoff/ocotillo_pa.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 26
+     - The trim search decided on a plateau. At ff codes 0 to 3 lay within 0.03 points and code 0 won by 0.006 points, and at ss code 2 won over code 1 by 0.014 points.
+     - high
+     - The cause was the gate pulse, stretched to 56 % of the period at ss by the hvt PMOS in its falling path (design failures 21 to 23). The driver's rise paths were widened, so the pulse is 48 to 49 % at every corner, the tank capacitor is 1.10 times Sokal's value, and R is 172 ohm. The plateau is still one to four codes wide, but the turn-on voltage is low over all of it. The trim bench prints every code within 0.05 points of the top with its turn-on voltage at the corner's own supply and temperature.
+     - Rows code, zvs, pad_low_code, pad_high_code, code_mismatch and zvs_mismatch. The trim bench figures plateau_codes and plateau_zvs_ratio at every corner and pad.
+   * - 27
+     - Turn-on at ss, 1.62 V and -20 C rose from 0.058 to 0.166 VDD between codes 1 and 2, past the top.
+     - high
+     - As finding 26. The longer pulse at ss left the drain less time to ring down.
+     - Row zvs at every corner, and the trim benches at the corner crossings.
+   * - 28
+     - A wider switch with less fixed drain capacitance moved ss and ff into the window, with ff still on a 0.006 point margin.
+     - high
+     - Not taken, because the gate timing was the cause. A narrower switch was tried to move the top up and cost 0.8 points (design failure 23).
+     - None beyond finding 26.
+   * - 29
+     - The carrier faults ran only into 50 ohm. Paused low for one or two periods into the 0 degree 2:1 load, the carrier rang the drain to 11.9 V at tt and 14.4 V at ss.
+     - high
+     - The faults bench runs every case into all five loads. The watchdogs' switching transistors sit on the rails, and the snubber path is faster (design failure 24).
+     - Rows stuck_carrier_high, stuck_carrier_low, carrier_pause_one and carrier_pause_two (faults bench).
+   * - 30
+     - Asleep with the carrier running, the macro drew 88 uA, because the buffer and the watchdogs kept toggling.
+     - medium
+     - The buffer's first stage is a NAND2 of rf_in and not-sleep, so its output and everything after it is static and low while asleep (design failure 20).
+     - Row sleep_carrier_running (sleep bench).
