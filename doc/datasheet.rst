@@ -10,7 +10,7 @@ Ocotillo PA is a class-E power amplifier macro on SKY130 for 402 to 405 MHz cons
 2 Characteristics
 =================
 
-The table gives the main figures at the three corners. Unless marked as model figures, they come from ``signoff run signoff/ocotillo_pa.toml`` (the CI run), with every block simulated from its extracted layout, each binding figure after the bench's own trim search, and each 2:1 figure at 1.98 V. The README's results table holds the same figures. The rows that miss stand in ``signoff/pending`` and in section 11. The curves in this datasheet are drawn by ``doc/plots.py`` (``make plots``) from the records of that run and of the model records in ``doc/records/``, and each names its run below the plot.
+The table gives the main figures at the three corners. Unless marked as model figures, they come from ``signoff run signoff/ocotillo_pa.toml`` (the CI run), with every block simulated from its extracted layout, each binding figure after the bench's own trim search, and each 2:1 figure at 1.98 V. The table below, the code tables of section 5 and the curves were made on the previous revision (R = 185 ohm, before the driver, tank and buffer changes of design failure notes 20 to 24) and were not rerun for this datasheet. The README's results table holds the figures of this revision from ``signoff run signoff/ocotillo_pa.toml``, and ``signoff/pending`` lists what is not yet rerun. The rows that miss stand in ``signoff/pending`` and in section 11. The curves in this datasheet are drawn by ``doc/plots.py`` (``make plots``) from the records of that run and of the model records in ``doc/records/``, and each names its run below the plot.
 
 .. list-table::
    :header-rows: 1

@@ -1,6 +1,6 @@
 # Ocotillo PA
 
-Ocotillo PA is a class-E power amplifier hard macro on SKY130 for the 403.5 MHz (MICS band) FSK telemetry transmitter of an implantable and wearable monitoring chip. It runs from one 1.8 V rail and delivers +8.2 dBm into 50 ohm at the typical corner, through an off-chip feed inductor, series tank and L-match. The switch is driven rail to rail with no bias network, so the output is within 1 dB of its final value four carrier cycles after enable. Asleep, and idle between bursts, the macro draws leakage only.
+Ocotillo PA is a class-E power amplifier hard macro on SKY130 for the 403.5 MHz (MICS band) FSK telemetry transmitter of an implantable and wearable monitoring chip. It runs from one 1.8 V rail and delivers +7.9 dBm into 50 ohm at the typical corner, through an off-chip feed inductor, series tank and L-match. The switch is driven rail to rail with no bias network, so the output is within 1 dB of its final value four carrier cycles after enable. Asleep, and idle between bursts, the macro draws leakage only.
 
 The technique that sets the design apart is a production-trimmed drain shunt capacitance. A 3-bit binary MIM bank on the drain is set once per part, at 1.8 V and 25 C, to the code of highest overall efficiency, which places the switch's turn-on at zero drain voltage against the MIM's process spread and the pad capacitance. A snubber (a MIM, a resistor and a 5 V NMOS in series) loads the drain whenever the switch is not being driven, whether en has fallen, sleep has risen or the carrier has stopped, so that the energy left in the feed inductor and the tank does not ring the held-off drain past the device rating. Its MIM blocks DC, so it draws no current in any state.
 
@@ -28,35 +28,39 @@ The figures below come from `signoff run signoff/ocotillo_pa.toml`, with every b
 
 | Row | Limit | tt | ss, 1.62 V, -20 C | ff, 1.98 V, 85 C | Bench | Status |
 |---|---|---|---|---|---|---|
-| Output power | at least +3 dBm | +8.18 dBm | +6.97 dBm | +9.35 dBm | trim | met |
-| Overall efficiency | at least 40 % | 58.1 % | 56.3 % | 57.9 % | trim | met |
-| Drain peak, 2:1 VSWR, enable to disable | at most 9.5 V | 8.87 V | 8.91 V | 9.23 V | vswr | met |
-| Steady drain peak at 50 ohm, 1.98 V (figure) | | 7.43 V | 7.34 V | 8.00 V | vswr | printed |
+| Output power | at least +3 dBm | +7.94 dBm | +6.72 dBm | +8.63 dBm | trim | met |
+| Overall efficiency | at least 40 % | 57.2 % | 55.5 % | 57.0 % | trim | met |
+| Drain peak, 2:1 VSWR, enable to disable | at most 9.5 V | 9.00 V | 8.90 V | 8.54 V | vswr | met |
 | Settle to 1 dB after enable | at most 50 ns | 9.9 ns | 9.9 ns | 9.9 ns | trim | met |
-| Power-down current at 85 C | at most 1 uA | 0.023 uA | 0.004 uA | 0.20 uA | sleep | met |
-| Idle current (en, sleep low) at 85 C | at most 1 uA | 0.024 uA | 0.004 uA | 0.20 uA | sleep | met |
-| Trim code | 1 to 6 | 2 | 2 | 0 | trim | unmet at ff, pending |
-| Drain voltage at turn-on | at most 0.15 VDD | 0.068 VDD | 0.171 VDD | 0.006 VDD | trim | unmet at ss, pending |
-| Total supply power | at most 14 mW (tt) | 11.3 mW | | | trim | met |
-| Whole macro at code 4 | at least +3 dBm | +7.96 dBm | +6.75 dBm | +8.92 dBm | carrier | met |
-| Overall efficiency, 5 mismatch samples | at least 40 % | 58.08 to 58.13 % | | | trim | met |
+| Power-down current at 85 C | at most 1 uA | 0.022 uA | 0.003 uA | 0.25 uA | sleep | met |
+| Idle current (en, sleep low) at 85 C | at most 1 uA | 0.026 uA | 0.004 uA | 0.25 uA | sleep | met |
+| Asleep with the carrier running, at 85 C | at most 1 uA | 0.025 uA | 0.006 uA | 0.26 uA | sleep | met |
+| Trim code | 1 to 6 | 2 | 2 | 4 | trim | met |
+| Drain voltage at turn-on | at most 0.15 VDD | 0.060 VDD | 0.034 VDD | 0.005 VDD | trim | met |
+| Total supply power | at most 14 mW (tt) | 10.9 mW | | | trim | met |
+| Whole macro at code 4 (extracted blocks) | at least +3 dBm | +7.63 dBm | +6.37 dBm | +8.63 dBm | carrier | met |
+| Overall efficiency, 5 mismatch samples | at least 40 % | 57.17 to 57.21 % | | | trim | met |
 | Code, 5 mismatch samples | 1 to 6 | 2 in every sample | | | trim | met |
-| Turn-on, 5 mismatch samples | at most 0.15 VDD | 0.066 to 0.075 VDD | | | trim | met |
-| Switch gate during power-up | at most 0.3 V | 0.016 V | 0.016 V | 0.017 V | startup | met |
-| Sleep raised mid-burst | at most 9.5 V | 8.61 V | 8.52 V | 9.15 V | midburst | met |
-| Carrier stops high mid-burst | at most 9.5 V | 7.43 V | 8.26 V | 7.97 V | vswr | met |
-| Carrier stops low mid-burst | at most 9.5 V | 7.49 V | 10.01 V | 7.98 V | vswr | unmet at ss, pending |
-| Snubber gate after a burst, highest | at most 1.98 V | 2.007 V | 2.004 V | 2.017 V | vswr | unmet, pending |
-| Snubber gate after a burst, lowest | at least -0.3 V | -0.086 V | -0.077 V | -0.089 V | vswr | met |
-| Code, 80 fF / 120 fF at the drain | 1 to 6 | 3 / 1 | 2 / 1 | 4 / 0 | trim | unmet at ff 120 fF, pending |
-| Turn-on, 80 fF / 120 fF at the drain | at most 0.15 VDD | 0.092 / 0.045 | 0.105 / 0.119 | 0.083 / 0.010 | trim | met |
-| Second harmonic (stretch) | at least 30 dB | 26.8 dB | 27.2 dB | 25.8 dB | trim | unmet stretch |
-| Drain efficiency (stretch) | at least 60 % (tt) | 65.4 % | | | trim | met |
-| Bursts sequenced by pa_ctrl, output power | at least +3 dBm | +8.18 dBm | +6.98 dBm | +9.12 dBm | burst | met |
-| Bursts ended by tx_req and by reset, drain peak | at most 9.5 V | 6.66 V | 5.74 V | 7.49 V | burst | met |
-| Model against transistors, output power | at most 0.5 dB | 0.044 dB | 0.050 dB | 0.047 dB | model | met |
+| Turn-on, 5 mismatch samples | at most 0.15 VDD | 0.055 to 0.073 VDD | | | trim | met |
+| Switch gate during power-up | at most 0.3 V | 0.017 V | 0.017 V | 0.018 V | startup | met |
+| Sleep raised mid-burst | at most 9.5 V | 8.98 V | 8.87 V | 8.54 V | midburst | met |
+| Carrier stops high mid-burst, every load | at most 9.5 V | 8.99 V | 8.89 V | 8.54 V | faults | met |
+| Carrier stops low mid-burst, every load | at most 9.5 V | 8.98 V | 8.87 V | 8.54 V | faults | met |
+| Carrier pauses low one period, every load | at most 9.5 V | 8.98 V | 8.89 V | 8.54 V | faults | met |
+| Carrier pauses low two periods, every load | at most 9.5 V | 8.99 V | 8.89 V | 8.54 V | faults | met |
+| Snubber gate after a burst, highest | at most 1.98 V | 2.005 V | 2.002 V | 2.005 V | vswr | unmet, pending |
+| Snubber gate after a burst, lowest | at least -0.3 V | -0.064 V | -0.060 V | -0.074 V | vswr | met |
+| Code, 80 fF / 120 fF at the drain | 1 to 6 | 3 / 1 | 4 / 1 | 4 / 2 | trim | met |
+| Turn-on, 80 fF / 120 fF at the drain | at most 0.15 VDD | 0.058 / 0.057 | 0.049 / 0.029 | 0.014 / 0.015 | trim | met |
+| Second harmonic (stretch) | at least 30 dB | 24.6 dB | 25.0 dB | 25.1 dB | trim | unmet stretch |
+| Drain efficiency (stretch) | at least 60 % (tt) | 65.0 % | | | trim | met |
+| Bursts sequenced by pa_ctrl, output power | at least +3 dBm | +7.95 dBm | +6.75 dBm | +8.84 dBm | burst | met |
+| Bursts ended by tx_req and by reset, drain peak | at most 9.5 V | 7.05 V | 6.09 V | 7.91 V | burst | met |
+| Model against transistors, output power | at most 0.5 dB | 0.047 dB | 0.085 dB | 0.053 dB | model | met |
 | Controller bench failures, unknown outputs after reset | none | 0, 0 | | | logic | met |
 | Controller routing violations, slack slow / fast with 5 % derate | none, at least 0 ns | 0, 1.013 / 0.178 ns | | | flow | met |
+
+The trim bench also prints the codes within 0.05 points of the efficiency top at the search point, with the turn-on voltage of each at the corner's own supply and temperature (figures plateau_codes and plateau_zvs_ratio). The block table below and the corner crossings record (`doc/crossings.rst`) come from the previous revision (R = 185 ohm) and were not rerun on this one, and neither were the long model records; both stand on the pending list.
 
 Each drawn block also has a configuration of kind analog with zero DRC errors, an LVS match and one row on that block alone, from its extraction at the three corners.
 
