@@ -28,6 +28,7 @@ _spec.loader.exec_module(trim)
 # 10 mW (+10 dBm) and 20 dB. Supplies of 1, 2 and 10 mA at 1.8 V give 1.8,
 # 3.6 and 18 mW, so overall efficiency is 10 / 23.4 and drain efficiency
 # 10 / 18. The drain reads 0.3 V at every rising gate edge and 2 V elsewhere.
+# The snubber gate pulses to 1.8 V before the window and to 0.4 V inside it.
 
 def record(supply=1.8, drain_at_turn_on=0.3):
     rng = np.random.default_rng(1)
@@ -47,10 +48,13 @@ def record(supply=1.8, drain_at_turn_on=0.3):
     near_edge = (fraction < ramp) | (fraction > 1.0 - ramp)
     drain = np.where(near_edge, drain_at_turn_on, 2.0)
 
+    damp = np.where((time > 2e-9) & (time < 3e-9), 1.8, 0.0)
+    damp = np.where((time > trim.WINDOW_START + 3e-9) & (time < trim.WINDOW_START + 3.1e-9), 0.4, damp)
+
     ones = np.ones_like(time)
     return {
         "time": time, "supply": supply, "v(out)": output, "v(en)": enable,
-        "v(drain)": drain, "v(xpa.gate)": gate,
+        "v(drain)": drain, "v(xpa.gate)": gate, "v(xpa.damp)": damp,
         "i(vbuf)": -1e-3 * ones, "i(vdrv)": -2e-3 * ones, "i(vpa)": -10e-3 * ones,
     }
 
@@ -68,6 +72,9 @@ class FiguresTest(unittest.TestCase):
         self.assertAlmostEqual(result["h2_suppression_db"], 20.0, delta=0.05)
         self.assertAlmostEqual(result["drain_peak_v"], 2.0, delta=1e-9)
         self.assertAlmostEqual(result["drain_min_v"], 0.3, delta=1e-9)
+
+    def test_snubber_gate_in_the_settled_window_only(self):
+        self.assertAlmostEqual(trim.figures(record())["damp_settled_max_v"], 0.4, delta=1e-9)
 
     def test_drain_extremes_keep_their_sign(self):
         result = trim.figures(record(drain_at_turn_on=-0.6))

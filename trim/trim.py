@@ -203,6 +203,7 @@ def figures(record):
         "h2_suppression_db": measure.second_harmonic_suppression_db(time, record["v(out)"], CARRIER, start, cycles),
         "drain_peak_v": measure.peak(time, record["v(drain)"], start, stop),
         "drain_min_v": -measure.peak(time, -record["v(drain)"], start, stop),
+        "damp_settled_max_v": measure.peak(time, record["v(xpa.damp)"], start, stop),
     }
 
 
@@ -281,7 +282,8 @@ def trim_bench(bench, supply, temperature, cext):
     print(f"code = {chosen}")
     print(f"neighbour_margin_pct = {table[chosen]['overall_eff_pct'] - max(neighbours):.4f}")
     for name in ("pout_dbm", "overall_eff_pct", "drain_eff_pct", "total_mw", "drain_mw", "driver_mw",
-                 "buffer_mw", "settle_ns", "zvs_ratio", "h2_suppression_db", "drain_peak_v", "drain_min_v"):
+                 "buffer_mw", "settle_ns", "zvs_ratio", "damp_settled_max_v", "h2_suppression_db", "drain_peak_v",
+                 "drain_min_v"):
         print(f"{name} = {result[name]:.5g}")
 
 
