@@ -3,7 +3,9 @@
 * ------------------------------------------------------------------------------
 * Diffusion areas and perimeters follow the kit's xschem symbol formula with a
 * 0.29 um contacted diffusion. Every PMOS is hvt, because a regular pfet_01v8
-* leaks about 44 nA/um at ff and 85 C.
+* leaks about 44 nA/um at ff and 85 C. No hvt finger lies in the kit's 3 to
+* 5 um bin of pfet_01v8_hvt, where a 4 um finger carries 30 % less current
+* at ff than at tt, so the output PMOS is two 2 um fingers.
 *
 * Sleep holds the output low whatever rf_in does, so the driver's enable gate
 * and watchdogs are static while the synthesizer runs. Low is chosen because
@@ -24,7 +26,7 @@ XMN1  mid      in       tail  vss  sky130_fd_pr__nfet_01v8      w=0.7   l=0.15  
 XMNS  tail     sleep_b  vss   vss  sky130_fd_pr__nfet_01v8      w=1.6   l=0.15  ad=0.464   as=0.464   pd=3.78  ps=3.78  $ wide, so XMN1 sets the edge, and at the rail, so the tail floats asleep
 
 * output inverter
-XMP2  out      mid      vdd   vdd  sky130_fd_pr__pfet_01v8_hvt  w=4     l=0.15  ad=1.16    as=1.16    pd=8.58  ps=8.58  $ drives the NAND2 carrier input, both watchdogs and the wire
+XMP2  out      mid      vdd   vdd  sky130_fd_pr__pfet_01v8_hvt  w=4     l=0.15  ad=0.58    as=1.16    pd=4.58  ps=9.16  nf=2  $ drives the NAND2 carrier input, both watchdogs and the wire
 XMN2  out      mid      vss   vss  sky130_fd_pr__nfet_01v8      w=1.6   l=0.15  ad=0.464   as=0.464   pd=3.78  ps=3.78  $ equal rise and fall into that load
 
 .ends

@@ -55,7 +55,7 @@ SETTLE is 2 clocks (83 ns), so ready rises no sooner than the 50 ns settling tim
 3.2 Lost carrier
 ----------------
 
-carrier_valid passes through a two-register synchroniser. If valid falls in RUN while tx_req is still high, lost is set, and en falls two to four clocks after carrier_valid (four when the first register resolves late). lost stays high until tx_req is low in ASLEEP, so the baseband sees it for as long as it holds tx_req, and no burst starts while it is set, so a carrier that comes and goes cannot restart bursts on its own. The macro's watchdogs act within 3 ns of a carrier stopped high and 2.2 ns of one stopped low, so the controller's latency only bounds how long the macro stays enabled without a valid carrier.
+carrier_valid passes through a two-register synchroniser. If valid falls in RUN while tx_req is still high, lost is set, and en falls two to four clocks after carrier_valid (four when the first register resolves late). lost stays high until tx_req is low in ASLEEP, so the baseband sees it for as long as it holds tx_req, and no burst starts while it is set, so a carrier that comes and goes cannot restart bursts on its own. The macro's watchdogs cut the switch gate 3.1 to 5.6 ns after the carrier stops high and turn the snubber on 1.5 to 2.3 ns after it stops low, at tt, ss and ff over 1.62 to 1.98 V and -20 to 85 C (scratch runs of the extracted buffer, driver and switch, design failure 26), so the controller's latency only bounds how long the macro stays enabled without a valid carrier.
 
 clk must run whenever the controller is not asleep. It is the synthesizer's reference, so it runs for as long as a carrier can, and the power manager may stop it only once sleep is high. The controller has no clock-free path from carrier_valid to en, because a glitch on carrier_valid would then be able to drop and raise en again within the ring-down.
 

@@ -5,12 +5,12 @@ Ocotillo PA datasheet
 1 Description
 =============
 
-Ocotillo PA is a class-E power amplifier macro on SKY130 for 402 to 405 MHz constant-envelope FSK bursts. A 275 um nfet_g5v0d10v5 switch is driven rail to rail from the 1.8 V rail by a tapered inverter chain, and its drain carries a 3-bit trimmed MIM bank and a gated snubber. The off-chip network is a feed inductor of 12 R over omega, a series tank of loaded Q 4 and a low-pass L-match into 50 ohm, for R = 172 ohm at the drain. The tank capacitor is 1.10 times Sokal's value, so that the drain is still falling when the gate rises. The macro is drawn in Magic from the kit's device generators and measures 128.0 by 81.4 um. It is sequenced by the controller pa_ctrl (section 6), a small synchronous block in the chip's 1.8 V logic.
+Ocotillo PA is a class-E power amplifier macro on SKY130 for 402 to 405 MHz constant-envelope FSK bursts. A 275 um nfet_g5v0d10v5 switch is driven rail to rail from the 1.8 V rail by a tapered inverter chain, and its drain carries a 3-bit trimmed MIM bank and a gated snubber. The off-chip network is a feed inductor of 12 R over omega, a series tank of loaded Q 4 and a low-pass L-match into 50 ohm, for R = 172 ohm at the drain. The tank capacitor is 1.10 times Sokal's value, so that the drain is still falling when the gate rises. The macro is drawn in Magic from the kit's device generators and measures 133.3 by 81.4 um. It is sequenced by the controller pa_ctrl (section 6), a small synchronous block in the chip's 1.8 V logic.
 
 2 Characteristics
 =================
 
-The table gives the main figures at the three corners. Unless marked as model figures, they come from ``signoff run signoff/ocotillo_pa.toml`` (the CI run), with every block simulated from its extracted layout, each binding figure after the bench's own trim search, and each 2:1 figure at 1.98 V. The table below, the code tables of section 5 and the curves were made on the previous revision (R = 185 ohm, before the driver, tank and buffer changes of design failure notes 20 to 24) and were not rerun for this datasheet. The README's results table holds the figures of this revision from ``signoff run signoff/ocotillo_pa.toml``, and ``signoff/pending`` lists what is not yet rerun. The rows that miss stand in ``signoff/pending`` and in section 11. The curves in this datasheet are drawn by ``doc/plots.py`` (``make plots``) from the records of that run and of the model records in ``doc/records/``, and each names its run below the plot.
+The table gives the main figures at the three corners. Unless marked as model figures, they come from ``signoff run signoff/ocotillo_pa.toml`` (the CI run), with every block simulated from its extracted layout, each binding figure after the bench's own trim search, and each 2:1 figure at 1.98 V. The rows that miss stand in ``signoff/pending`` and in section 11. The curves in this datasheet are drawn by ``doc/plots.py`` (``make plots``) from the records of that run and of the model records in ``doc/records/``, and each names its run below the plot.
 
 .. list-table::
    :header-rows: 1
@@ -24,25 +24,25 @@ The table gives the main figures at the three corners. Unless marked as model fi
      - Bench
    * - Output power at 50 ohm
      - at least +3 dBm
-     - +8.18 dBm
-     - +6.97 dBm
-     - +9.35 dBm
+     - +7.94 dBm
+     - +6.72 dBm
+     - +8.71 dBm
      - trim
    * - Overall efficiency
      - at least 40 %
-     - 58.1 %
-     - 56.3 %
-     - 57.9 %
+     - 57.0 %
+     - 55.4 %
+     - 56.5 %
      - trim
    * - Drain efficiency
      - 60 % at tt (stretch)
-     - 65.4 %
+     - 65.0 %
      -
      -
      - trim
    * - Total supply power
      - at most 14 mW at tt
-     - 11.3 mW
+     - 10.9 mW
      -
      -
      - trim
@@ -56,112 +56,136 @@ The table gives the main figures at the three corners. Unless marked as model fi
      - 1 to 6
      - 2
      - 2
-     - 0 (unmet)
+     - 3
      - trim
    * - Drain voltage at switch turn-on
      - at most 0.15 VDD
-     - 0.068 VDD
-     - 0.171 VDD (unmet)
-     - 0.006 VDD
+     - 0.058 VDD
+     - 0.032 VDD
+     - 0.021 VDD
+     - trim
+   * - Drain voltage at switch turn-on, ff models and passives at 1.62 V and -20 C (code 3)
+     - at most 0.15 VDD
+     -
+     -
+     - 0.103 VDD
      - trim
    * - Second harmonic below the carrier
      - 30 dB (stretch)
-     - 26.8 dB
-     - 27.2 dB
-     - 25.8 dB
+     - 24.6 dB
+     - 25.0 dB
+     - 24.8 dB
      - trim
    * - Drain peak, 2:1 VSWR, enable to disable
      - at most 9.5 V
-     - 8.87 V
-     - 8.91 V
-     - 9.23 V
+     - 9.00 V
+     - 8.90 V
+     - 8.78 V
      - vswr
    * - Power-down current at 85 C
      - at most 1 uA
-     - 0.023 uA
-     - 0.004 uA
-     - 0.20 uA
+     - 0.017 uA
+     - 0.003 uA
+     - 0.15 uA
      - sleep
    * - Idle current (en and sleep low) at 85 C
      - at most 1 uA
-     - 0.024 uA
+     - 0.027 uA
      - 0.004 uA
-     - 0.20 uA
+     - 0.26 uA
+     - sleep
+   * - Asleep with the carrier running, at 85 C
+     - at most 1 uA
+     - 0.021 uA
+     - 0.006 uA
+     - 0.15 uA
      - sleep
    * - Switch gate during a 1 us power-up
      - at most 0.3 V
-     - 0.016 V
-     - 0.016 V
      - 0.017 V
+     - 0.017 V
+     - 0.018 V
      - startup
    * - Output power at code 4
      - at least +3 dBm
-     - +7.96 dBm
-     - +6.75 dBm
-     - +8.92 dBm
+     - +7.63 dBm
+     - +6.37 dBm
+     - +8.60 dBm
      - carrier
    * - Output power, bursts sequenced by pa_ctrl
      - at least +3 dBm
-     - +8.18 dBm
-     - +6.98 dBm
-     - +9.12 dBm
+     - +7.95 dBm
+     - +6.75 dBm
+     - +8.82 dBm
      - burst
    * - Drain peak, bursts ended by tx_req and by reset
      - at most 9.5 V
-     - 6.66 V
-     - 5.74 V
-     - 7.49 V
+     - 7.06 V
+     - 6.09 V
+     - 7.89 V
      - burst
    * - Sleep raised mid-burst, drain peak
      - at most 9.5 V
-     - 8.61 V
-     - 8.52 V
-     - 9.15 V
+     - 8.98 V
+     - 8.87 V
+     - 8.77 V
      - midburst
-   * - Carrier stopped high mid-burst, drain peak
+   * - Carrier stopped high mid-burst, drain peak, every load
      - at most 9.5 V
-     - 7.43 V
-     - 8.26 V
-     - 7.97 V
-     - vswr
-   * - Carrier stopped low mid-burst, drain peak
+     - 8.99 V
+     - 8.89 V
+     - 8.77 V
+     - faults
+   * - Carrier stopped low mid-burst, drain peak, every load
      - at most 9.5 V
-     - 7.49 V
-     - 10.01 V (unmet)
-     - 7.98 V
-     - vswr
+     - 8.98 V
+     - 8.87 V
+     - 8.77 V
+     - faults
+   * - Carrier paused low one period, drain peak, every load
+     - at most 9.5 V
+     - 8.99 V
+     - 8.89 V
+     - 8.77 V
+     - faults
+   * - Carrier paused low two periods, drain peak, every load
+     - at most 9.5 V
+     - 8.99 V
+     - 8.89 V
+     - 8.77 V
+     - faults
    * - Snubber gate after a burst, highest
      - at most 1.98 V
-     - 2.007 V (unmet)
      - 2.004 V (unmet)
-     - 2.017 V (unmet)
+     - 2.002 V (unmet)
+     - 2.007 V (unmet)
      - vswr
    * - Snubber gate after a burst, lowest
      - at least -0.3 V
-     - -0.086 V
-     - -0.077 V
-     - -0.089 V
+     - -0.065 V
+     - -0.060 V
+     - -0.072 V
      - vswr
    * - Trim code with 80 fF / 120 fF at the drain
      - 1 to 6
      - 3 / 1
      - 2 / 1
-     - 4 / 0 (unmet)
+     - 4 / 2
      - trim
    * - Turn-on voltage with 80 fF / 120 fF at the drain
      - at most 0.15 VDD
-     - 0.092 / 0.045
-     - 0.105 / 0.119
-     - 0.083 / 0.010
+     - 0.057 / 0.056
+     - 0.044 / 0.027
+     - 0.020 / 0.021
      - trim
    * - Model against transistors, output power
      - at most 0.5 dB
+     - 0.048 dB
+     - 0.084 dB
      - 0.044 dB
-     - 0.050 dB
-     - 0.047 dB
      - model
 
-At tt, five fixed-seed mismatch samples give overall efficiency 58.08 to 58.13 %, code 2 in every sample and a turn-on voltage of 0.066 to 0.075 VDD. The drawn macro's own extraction, with its routing, gives +7.96, +6.75 and +8.92 dBm at code 4 (``signoff run signoff/ocotillo_pa_macro.toml``).
+At tt, five fixed-seed mismatch samples give overall efficiency 56.92 to 56.99 %, code 2 in every sample and a turn-on voltage of 0.050 to 0.066 VDD. The drawn macro's own extraction, with its routing, gives +7.63, +6.37 and +8.60 dBm at code 4 (``signoff run signoff/ocotillo_pa_macro.toml``).
 
 3 Pins
 ======
@@ -212,14 +236,14 @@ pa_ctrl releases sleep, waits until the carrier has been valid on two clock edge
 4.2 Switching
 -------------
 
-The drain rises while the switch is off, peaks near 3.5 VDD and returns to zero just before the gate rises. The curve below is one settled cycle at code 4 from the carrier bench at tt (extracted blocks, CI run). Code 4 is above the tt trim code, so the drain is still about 0.4 V above zero at turn-on.
+The drain rises while the switch is off, peaks near 3.5 VDD and returns to zero just before the gate rises. The curve below is one settled cycle at code 4 from the carrier bench at tt (extracted blocks, CI run). Code 4 is two codes above the tt trim code, and the drain rings slightly below zero, where the body diode holds it, before the gate rises.
 
 .. image:: plot_cycle.png
 
 4.3 Snubber
 -----------
 
-The snubber gate is high whenever the switch is not being driven, so the snubber loads the drain in the same edge that stops the drive: when en falls, when sleep rises, when the carrier has stayed high for about 3.7 ns, or when it has stayed low for about 1.9 ns (tt). Its 3.7 pF MIM blocks DC, so it may stay on between bursts and asleep with no feed current. A carrier held high is also cut off at the switch gate by the same watchdog, so the feed current cannot run away.
+The snubber gate is high whenever the switch is not being driven, so the snubber loads the drain in the same edge that stops the drive: when en falls, when sleep rises, when the carrier has stayed high for about 3.9 ns, or when it has stayed low for about 1.9 ns (tt, 1.8 V). Its 3.7 pF MIM blocks DC, so it may stay on between bursts and asleep with no feed current. A carrier held high is also cut off at the switch gate by the same watchdog, so the feed current cannot run away.
 
 4.4 Power-down
 --------------
@@ -258,9 +282,9 @@ The code is chosen once per part at 1.8 V and 25 C, as the code of highest overa
 
    * code search at 1.8 V and 25 C
    *  code   overall %   drain %   pout dBm   total mW   turn-on V   turn-on/VDD   peak V   min V
-   *     0      58.015    64.549      8.453     12.071       0.080         0.044    7.196   -0.45
-   *     1      58.047    64.986      8.312     11.678       0.010         0.006    6.907   -0.25
-   *     2      58.063    65.381      8.181     11.329       0.123         0.068    6.653   -0.04
+   *     0      56.598    64.071      8.188     11.640       0.069         0.038    7.624   -0.71
+   *     1      56.820    64.539      8.081     11.314       0.048         0.027    7.332   -0.68
+   *     2      56.931    65.008      7.943     10.939       0.102         0.057    7.048   -0.63
    ...
    * chosen code 2, highest overall efficiency at the search conditions
 
@@ -284,62 +308,90 @@ The table below is the tt search. A lowest drain voltage below zero means that t
      - Drain peak (V)
      - Lowest drain (V)
    * - 0
-     - 58.052
-     - 8.453
-     - 12.063
-     - 0.081
-     - 7.196
-     - -0.45
+     - 56.641
+     - 8.188
+     - 11.632
+     - 0.064
+     - 7.624
+     - -0.71
    * - 1
-     - 58.085
-     - 8.312
-     - 11.671
-     - 0.010
-     - 6.908
-     - -0.25
+     - 56.862
+     - 8.081
+     - 11.305
+     - 0.051
+     - 7.332
+     - -0.68
    * - 2
-     - 58.102
-     - 8.181
-     - 11.322
-     - 0.123
-     - 6.653
-     - -0.04
+     - 56.973
+     - 7.943
+     - 10.929
+     - 0.105
+     - 7.049
+     - -0.63
    * - 3
-     - 58.077
-     - 8.065
-     - 11.029
-     - 0.266
-     - 6.434
-     - 0.03
+     - 56.932
+     - 7.783
+     - 10.544
+     - 0.098
+     - 6.782
+     - -0.51
    * - 4
-     - 58.038
-     - 7.963
-     - 10.780
-     - 0.433
-     - 6.245
-     - 0.02
+     - 56.890
+     - 7.631
+     - 10.187
+     - 0.056
+     - 6.547
+     - -0.37
    * - 5
-     - 57.925
-     - 7.867
-     - 10.564
-     - 0.620
-     - 6.070
-     - 0.02
+     - 56.814
+     - 7.480
+     - 9.852
+     - 0.021
+     - 6.325
+     - -0.22
    * - 6
-     - 57.766
-     - 7.780
-     - 10.383
-     - 0.807
-     - 5.914
-     - 0.01
+     - 56.727
+     - 7.340
+     - 9.555
+     - 0.110
+     - 6.128
+     - -0.05
    * - 7
-     - 57.551
-     - 7.702
-     - 10.237
-     - 0.989
-     - 5.775
-     - 0.01
+     - 56.611
+     - 7.213
+     - 9.298
+     - 0.221
+     - 5.952
+     - 0.03
 
+5.3 Turn-on over supply and temperature
+---------------------------------------
+
+The code chosen at 1.8 V and 25 C holds over supply and temperature. The table gives the turn-on voltage at that code at the four ends of the supply and temperature range, from ``signoff sim signoff/ocotillo_pa.toml trim --corner tt,ss_1v62_m20c,ff_1v98_85c --at vdd=1.62,1.98 --at temp=-20,85 --samples 0`` (extracted blocks, each process with its own passives). In every one of the twelve runs the snubber gate stays at or below 0.092 V in the settled window, so neither watchdog trips in normal running.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Process (code)
+     - 1.62 V, -20 C
+     - 1.62 V, 85 C
+     - 1.98 V, -20 C
+     - 1.98 V, 85 C
+   * - tt (2)
+     - 0.058 VDD
+     - 0.037 VDD
+     - 0.065 VDD
+     - 0.019 VDD
+   * - ss (2)
+     - 0.032 VDD
+     - 0.112 VDD
+     - 0.078 VDD
+     - 0.025 VDD
+   * - ff (3)
+     - 0.103 VDD
+     - 0.017 VDD
+     - 0.065 VDD
+     - 0.021 VDD
 
 6 Controller
 ============
@@ -544,15 +596,15 @@ The table gives the fitted parameters at each corner, as the model bench of the 
      - 46.5
      - 69.8
    * - Gate rise and fall, 10 to 90 % (ps)
-     - 114 and 101
-     - 150 and 119
-     - 114 and 116
+     - 107 and 93
+     - 138 and 108
+     - 105 and 99
    * - Gate duty (%)
-     - 54.1
-     - 56.2
-     - 52.8
+     - 49.2
+     - 48.3
+     - 49.5
 
-The model and the transistors are compared at the eight codes at 50 ohm and at the four 2:1 load phases at the code of highest efficiency. The worst difference in output power is 0.044 dB at tt, 0.050 dB at ss and 0.047 dB at ff against the 0.5 dB limit, each at the 90 degree phase. The body diode current is within 40 % of the extracted switch at -0.7 V, which moves output power by less than these figures, because the diode conducts for a small part of a cycle.
+The model and the transistors are compared at the eight codes at 50 ohm and at the four 2:1 load phases at the code of highest efficiency. The worst difference in output power is 0.048 dB at tt, 0.084 dB at ss and 0.044 dB at ff against the 0.5 dB limit, at codes 3, 2 and 5 at 50 ohm. The body diode current is within 40 % of the extracted switch at -0.7 V, which moves output power by less than these figures, because the diode conducts for a small part of a cycle.
 
 9 Long records
 ==============
@@ -655,16 +707,16 @@ Each block is drawn by its own short Magic Tcl script in ``layout/`` from the ki
      - 3065
      - a 5 by 5 MIM array, the seven used units spread over the 3 by 3 core with 18 dummies, each unit's NMOS beside its MIM
    * - pa_driver
-     - 1786
-     - NMOS on a vss rail and PMOS under a vdd rail, the output strap at the switch side
+     - 1927
+     - NMOS on a vss rail and PMOS under a vdd rail, the output strap at the switch side, the enable gate's and first inverter's hvt PMOS as two 2 um fingers
    * - pa_buffer
-     - 41
-     - two inverters
+     - 86
+     - a NAND2 and an inverter, whose hvt PMOS is two 2 um fingers
    * - pa_clamp
      - 88
      - the clamp NMOS and a folded 54 um poly resistor
    * - ocotillo_pa
-     - 10422
+     - 10849
      - the five blocks, with a single metal5 drain strap between the switch and the trim bank
 
 .. image:: layout_ocotillo_pa.png

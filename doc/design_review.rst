@@ -25,7 +25,7 @@ The plan was reviewed before design work by working concrete cases through it. T
      - The MIM spread was taken as 11.5 %, while the kit's density and edge term move a 4 um unit by +17 % and -15 %.
      - high
      - The bank uses 34 fF units with a 25 fF step, and no fixed MIM. The drawn switch and snubber took more of C1 than planned, so the bank now sits low: ``python3 -m design`` shows the 120 fF pad at codes 0.9 to 1.6.
-     - The trim bench picks codes 2, 2 and 0 at tt, ss and ff. Code 0 at ff misses the code row and stands on the pending list.
+     - The trim bench picks codes 2, 2 and 3 at tt, ss and ff, inside the code row's window.
    * - 3
      - The disable edge rings the held-off drain past 9.5 V.
      - high
@@ -44,8 +44,8 @@ The plan was reviewed before design work by working concrete cases through it. T
    * - 6
      - A carrier that stops high while enabled holds the switch on.
      - high
-     - Two carrier watchdogs in pa_driver turn the snubber on when the carrier stays high for about 3 ns or low for about 2.2 ns, and the high one also cuts the switch gate off.
-     - Rows stuck_carrier_high (7.4 to 8.3 V, met) and stuck_carrier_low (10.0 V at ss, on the pending list with three attempts).
+     - Two carrier watchdogs in pa_driver turn the snubber on when the carrier stays high for about 3.9 ns or low for about 1.9 ns (tt), and the high one also cuts the switch gate off.
+     - Rows stuck_carrier_high and stuck_carrier_low into every load (8.77 to 8.99 V, met).
    * - 7
      - The model bench did not measure what its row names and was not costed.
      - medium
@@ -85,7 +85,7 @@ Two further cases were found by reading the plan. Both held.
      - No bench held the drain pad, ESD and bond capacitance. With 200 fF at R = 350 ohm the trim would end at code 0.
      - high
      - The drain port carries a stated external capacitance of 80 to 120 fF (``network/pad.spice``, 100 fF in every bench). R was lowered to 250 ohm so that C1 is large enough to absorb it. A 200 fF pad cannot be absorbed under the 14 mW total at 1.8 V, because C1 scales with output power and the switch alone fills 40 % of it, so the datasheet bounds the pad.
-     - Project rows pad_low_code, pad_low_zvs, pad_high_code and pad_high_zvs (trim benches at 80 and 120 fF). pad_high_code gives code 0 at ff and is on the pending list.
+     - Project rows pad_low_code, pad_low_zvs, pad_high_code and pad_high_zvs (trim benches at 80 and 120 fF). pad_high_code gives codes 1, 1 and 2 at tt, ss and ff, inside the window.
 
 3 Design changes
 ================
@@ -233,3 +233,8 @@ The drawn macro was reviewed on its own extraction, wiring included, with the pr
      - medium
      - The buffer's first stage is a NAND2 of rf_in and not-sleep, so its output and everything after it is static and low while asleep (design failure 20).
      - Row sleep_carrier_running (sleep bench).
+   * - 31
+     - At ff, 1.62 V and -20 C the stuck-low watchdog tripped in every carrier low half, 0.19 VDD at turn-on.
+     - high
+     - hvt PMOS moved out of the kit's weak ff bin, watchdog re-centred (design failure 26).
+     - Row zvs_ff_1v62_m20c.

@@ -12,14 +12,14 @@ set cell ocotillo_pa
 # switch's drain pickup on metal5.
 array set origin {
     pa_switch  {0      0}
-    pa_driver  {-68.95 0}
+    pa_driver  {-74.19 0}
     pa_trim    {1.4    -8.2}
     pa_clamp   {-24.0  -8.0}
-    pa_buffer  {-44.0  -12.65}
+    pa_buffer  {-44.825 -12.65}
 }
 
 # pin edge, and the rows of the trim inputs (pin, row height, bit)
-set left      -71.5
+set left      -76.74
 set trim_rows {trim0 -23.2 0  trim1 -24.0 1  trim2 -24.8 2}
 
 # Point of a block, from its own coordinates to the macro's
@@ -107,9 +107,9 @@ path3 $damp_x $damp_y $damp_x $snub_y $snub_x $snub_y
 # ==============================================================================
 
 # buffer output up to the driver's input track
-lassign [at pa_buffer 2.585 6.0] out_x out_y
-lassign [at pa_driver 27.535 12.2] - in_y
-stack_at $out_x $out_y
+lassign [at pa_buffer 2.37 5.6] out_x out_y
+lassign [at pa_driver 31.735 12.2] - in_y
+via2_at $out_x $out_y
 via2_at $out_x $in_y
 path3 $out_x $out_y $out_x $in_y
 
@@ -123,13 +123,13 @@ stack_at $x $rf_y
 path3 $left $rf_y $x $rf_y
 
 # en to the driver
-lassign [at pa_driver 37.74 16.115] x en_y
+lassign [at pa_driver 41.94 16.115] x en_y
 stack_at $x $en_y
 path3 $left $en_y $x $en_y
 
 # sleep to the driver, then down to the clamp, and back under the carrier
 # riser to the buffer
-lassign [at pa_driver 35.64 14.115] x sleep_y
+lassign [at pa_driver 39.84 14.115] x sleep_y
 lassign [at pa_clamp 4.59 -0.6] clamp_x clamp_y
 lassign [at pa_buffer -4.2 4.05] buffer_x buffer_y
 stack_at $x $sleep_y

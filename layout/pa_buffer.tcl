@@ -41,7 +41,17 @@ set pmos {sky130_fd_pr__pfet_01v8_hvt l 0.15 nf 1 guard 1 topc 0 botc 1 viagt 10
 place XMPI $sleep_x [expr {$vdd_y - 1.155}] {*}$pmos w 1
 place XMPS $nand_x  [expr {$vdd_y - 0.865}] {*}$pmos w 0.42
 place XMP1 0        [expr {$vdd_y - 1.405}] {*}$pmos w 1.5
-place XMP2 $pitch   [expr {$vdd_y - 2.655}] {*}$pmos w 4
+
+# The output PMOS is two 2 um fingers, its left n-well edge where a single
+# finger's would be. Its first finger takes the gate from below and its
+# second from above, so a metal1 strap runs round its right side.
+set out_x [expr {$pitch + 0.26}]
+lassign [place -edge top XMP2 $out_x $vdd_y sky130_fd_pr__pfet_01v8_hvt \
+    w 2 l 0.15 nf 2 guard 1 topc 1 botc 1 viagt 100] - y1 - y2
+set p_bot [expr {$y2 - 2.83}]
+set p_top [expr {$y2 - 0.83}]
+set pad_bot [expr {$y2 - 3.15}]
+set pad_top [expr {$y2 - 0.51}]
 
 # ==============================================================================
 # Wiring
@@ -61,22 +71,42 @@ foreach x [list $sleep_x $nand_x 0 $pitch] {
 }
 
 # drains on the right of each column
-foreach {x nmos_width pmos_width} [list $sleep_x 0.42 1 $nand_x 1.6 0.42 0 0.7 1.5 $pitch 1.6 4] {
+foreach {x nmos_width pmos_width} [list $sleep_x 0.42 1 $nand_x 1.6 0.42 0 0.7 1.5] {
     paint_box metal1 [expr {$x + 0.105}] 0.475 [expr {$x + 0.6}] [expr {0.475 + $nmos_width}]
     paint_box metal1 [expr {$x + 0.105}] [expr {$vdd_y - 0.475 - $pmos_width}] [expr {$x + 0.6}] [expr {$vdd_y - 0.475}]
 }
+paint_box metal1 [expr {$pitch + 0.105}] 0.475 [expr {$pitch + 0.6}] 2.075
 
 # Each inverter's drains are joined by a bar clear of the gate contacts. The
 # sleep devices' drains stay apart, since one is mid and the other the tail.
-foreach x [list $sleep_x 0 $pitch] {
+foreach x [list $sleep_x 0] {
     paint_box metal1 [expr {$x + 0.37}] 0.475 [expr {$x + 0.6}] [expr {$vdd_y - 0.475}]
 }
+
+# Output PMOS: the middle strip (out) down to the NMOS drain on metal2, the
+# outer strips to the rail, the left one on metal1 and the right one on
+# metal2 under the top gate strap.
+set out_wire_x [expr {$out_x + 0.01}]
+column_via $out_x [expr {$p_bot + 0.26}] [expr {$p_top - 0.26}]
+paint_box metal2 [expr {$out_wire_x - 0.16}] 1.14 [expr {$out_wire_x + 0.16}] [expr {$p_top - 0.23}]
+via1_at $out_wire_x 1.3
+paint_box metal1 [expr {$out_x - 0.595}] $p_top [expr {$out_x - 0.365}] [expr {$vdd_y - 0.05}]
+set s2_x [expr {$out_x + 0.48}]
+column_via $s2_x [expr {$p_bot + 0.26}] [expr {$p_top - 0.26}]
+paint_box metal2 [expr {$s2_x - 0.16}] [expr {$p_bot + 0.23}] [expr {$s2_x + 0.16}] [expr {$vdd_y + 0.16}]
+via1_at $s2_x $vdd_y
+
+# gate strap from the top pad round the right side to the bottom pad
+set strap_x [expr {$out_x + 0.965}]
+paint_box metal1 [expr {$out_x + 0.095}] [expr {$pad_top - 0.115}] [expr {$strap_x + 0.115}] [expr {$pad_top + 0.115}]
+paint_box metal1 [expr {$strap_x - 0.115}] [expr {$pad_bot - 0.115}] [expr {$strap_x + 0.115}] [expr {$pad_top + 0.115}]
+paint_box metal1 [expr {$out_x - 0.385}] [expr {$pad_bot - 0.115}] [expr {$strap_x + 0.115}] [expr {$pad_bot + 0.115}]
 
 # gates: sleep, sleep_b, in, and mid
 paint_box metal1 [expr {$sleep_x - 0.115}] 1.12 [expr {$sleep_x + 0.115}] 7.3
 paint_box metal1 [expr {$nand_x - 0.115}] 2.3 [expr {$nand_x + 0.115}] 7.9
 paint_box metal1 -0.115 1.4 0.115 6.9
-paint_box metal1 [expr {$pitch - 0.115}] 2.3 [expr {$pitch + 0.115}] 4.4
+paint_box metal1 [expr {$pitch - 0.115}] 2.3 [expr {$pitch + 0.115}] [expr {$pad_bot + 0.115}]
 
 # sleep_b: inverter drains to the sleep devices' gates
 paint_box metal1 [expr {$sleep_x + 0.37}] $mid_y [expr {$nand_x + 0.115}] [expr {$mid_y + $wire}]
@@ -100,7 +130,7 @@ paint_box metal2 [expr {$nand_x + 0.19}] [expr {$hop_y - 0.16}] 0.645 [expr {$ho
 
 port_label in    metal1 -0.115 3.8 0.115 4.03
 port_label sleep metal1 [expr {$sleep_x - 0.115}] 3.94 [expr {$sleep_x + 0.115}] 4.17
-port_label out   metal1 [expr {$pitch + 0.37}] $mid_y [expr {$pitch + 0.6}] [expr {$mid_y + $wire}]
+port_label out   metal2 [expr {$out_wire_x - 0.16}] 4.2 [expr {$out_wire_x + 0.16}] 4.8
 port_label vdd   metal1 0.9 [expr {$vdd_y - 0.115}] 1.13 [expr {$vdd_y + 0.115}]
 port_label vss   metal1 0.9 -0.115 1.13 0.115
 

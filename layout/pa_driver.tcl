@@ -119,6 +119,46 @@ proc pair {n_name p_name x wn wp {p_device sky130_fd_pr__pfet_01v8_hvt}} {
     gate_line $x $wn $wp
 }
 
+# Gate column whose hvt PMOS is two 2 um fingers, because a single 4 um
+# finger lies in the kit's 3 to 5 um bin, which is weak at ff. The first
+# finger takes the gate from below and the second from above, so a metal1
+# strap runs round the right side. The left source reaches the rail on
+# metal1 and the right one on metal2. The drain leaves on metal2 and drops
+# onto a bar that rises from the NMOS drain on the right.
+proc pair2 {n_name p_name x wn} {
+    global vdd_y
+    nmos $n_name $x $wn
+    lassign [place -edge top $p_name $x $vdd_y sky130_fd_pr__pfet_01v8_hvt \
+        w 2 l 0.15 nf 2 guard 1 topc 1 botc 1 viagt 100] - y1 - y2
+    set strip_bot [expr {$y2 - 2.83}]
+    set strip_top [expr {$y2 - 0.83}]
+    set pad_bot [expr {$y2 - 3.15}]
+    set pad_top [expr {$y2 - 0.51}]
+    set strap [expr {$x + 0.965}]
+    set drop [expr {$pad_bot - 0.415}]
+
+    # gate
+    paint_box metal1 [expr {$x - 0.115}] [expr {$wn + 0.75}] [expr {$x + 0.115}] [expr {$pad_bot + 0.115}]
+    paint_box metal1 [expr {$x - 0.385}] [expr {$pad_bot - 0.115}] [expr {$strap + 0.115}] [expr {$pad_bot + 0.115}]
+    paint_box metal1 [expr {$strap - 0.115}] [expr {$pad_bot - 0.115}] [expr {$strap + 0.115}] [expr {$pad_top + 0.115}]
+    paint_box metal1 [expr {$x + 0.095}] [expr {$pad_top - 0.115}] [expr {$strap + 0.115}] [expr {$pad_top + 0.115}]
+
+    # sources
+    paint_box metal1 [expr {$x - 0.595}] $strip_top [expr {$x - 0.365}] [expr {$vdd_y - 0.05}]
+    set s2 [expr {$x + 0.48}]
+    column_via $s2 [expr {$strip_bot + 0.26}] [expr {$strip_top - 0.26}]
+    paint_box metal2 [expr {$s2 - 0.16}] [expr {$strip_bot + 0.23}] [expr {$s2 + 0.16}] [expr {$vdd_y + 0.16}]
+    via1_at $s2 $vdd_y
+
+    # drain
+    column_via $x [expr {$strip_bot + 0.26}] [expr {$strip_top - 0.26}]
+    paint_box metal2 [expr {$x - 0.16}] [expr {$drop - 0.16}] [expr {$x + 0.16}] [expr {$strip_top - 0.23}]
+    paint_box metal2 [expr {$x - 0.16}] [expr {$drop - 0.16}] [expr {$x + 0.645}] [expr {$drop + 0.16}]
+    via1_at [expr {$x + 0.485}] $drop
+    widen $x 1 0.475 [expr {0.475 + $wn}]
+    outer $x 1 0.475 [expr {$drop + 0.16}]
+}
+
 file mkdir build/layout
 cd build/layout
 file delete -force $cell.mag
@@ -134,6 +174,8 @@ set x_damp     [column 1.53 0.6]
 set x_run      [column 0.79]
 set x_snub_lb  [column 0.79]
 set x_snub_ok  [column 0.79]
+set x_lbfb     [column 0.79]
+set x_lbs      [column 0.79]
 set x_lbinv    [column 0.79]
 set x_wdl      [column 0.79]
 set x_rl       [column 0.74 $wide_gap]
@@ -148,8 +190,8 @@ set x_sb       [column 0.79]
 set x_hb       [column 0.79]
 set x_ok       [column 0.79]
 set x_nand_ok  [column 0.79]
-set x_nand_in  [column 0.79]
-set x_inv1     [column 0.79]
+set x_nand_in  [column 1.05]
+set x_inv1     [column 1.05]
 set x_inv2     [column 1.53]
 set x_inv3     [column 4.41]
 set x_gate     [expr {$edge + 0.6}]
@@ -223,17 +265,17 @@ paint_box metal2 0 [expr {$nmid + 0.17}] $strap [expr {$pmid - 0.17}]
 
 # run inverter
 set x $x_run
-pair XMNR XMPR $x 4 2
+pair XMNR XMPR $x 8 2
 to_vss $x -1
 to_vdd $x -1
-bar $x 1 4 2
+bar $x 1 8 2
 
 # NAND2 of l_b and ok, series NMOS joined by r1
 set x $x_snub_lb
-pair XMNR2 XMPR2 $x 1 2
+pair XMNR2 XMPR2 $x 1 4 sky130_fd_pr__pfet_01v8
 to_vss $x -1
 to_vdd $x -1
-p_riser $x 1 2 $track(B)
+p_riser $x 1 4 $track(B)
 n_bridge $x_snub_lb $x_snub_ok
 
 set x $x_snub_ok
@@ -248,13 +290,30 @@ wire B $x_run [expr {$x_snub_ok + 0.485}] [expr {$x_snub_lb + 0.485}]
 # Carrier low watchdog
 # ==============================================================================
 
-# l_b inverter
-set x $x_lbinv
-pair XMNL1 XMPL1 $x 1 6 sky130_fd_pr__pfet_01v8
+# Schmitt trigger from lb to l_b. The feedback NMOS (XMNL3) has its drain
+# on a riser to the rail and reaches ls over XMNL2 on metal2.
+set x $x_lbfb
+nmos XMNL3 $x 1
+outer $x -1 0.475 [expr {$vdd_y - 0.05}]
+widen $x -1 0.475 1.475
+widen $x 1 0.475 1.475
+paint_box metal1 [expr {$x - 0.115}] 1.75 [expr {$x + 0.115}] [expr {$track(A) + 0.16}]
+
+set x $x_lbs
+nmos XMNL2 $x 2
 to_vss $x -1
+widen $x 1 0.475 2.475
+paint_box metal1 [expr {$x - 0.115}] 2.75 [expr {$x + 0.115}] [expr {$track(B) + 0.16}]
+n_bridge $x_lbs $x_lbinv
+via1_at [expr {$x_lbfb + 0.485}] 1.3
+via1_at [expr {$x_lbs + 0.485}] 1.3
+paint_box metal2 [expr {$x_lbfb + 0.325}] 1.14 [expr {$x_lbs + 0.645}] 1.46
+
+set x $x_lbinv
+pair XMNL1 XMPL1 $x 2 3 sky130_fd_pr__pfet_01v8
 to_vdd $x -1
-bar $x 1 1 6
-wire A $x_snub_lb [expr {$x + 0.485}]
+bar $x 1 2 3
+wire A $x_snub_lb $x_lbfb [expr {$x + 0.485}]
 
 # carrier inverter, poly resistor between the PMOS drain (lr) and lb
 set x $x_wdl
@@ -266,7 +325,7 @@ p_riser $x 1 4 $track(A)
 
 # The far end reaches lb on track B by metal1 over the resistor body.
 lassign [place -edge bottom XRL $x_rl 0 sky130_fd_pr__res_high_po_0p35 \
-    w 0.35 l 14 guard 1 viagb 100] - y1 - y2
+    w 0.35 l 10.5 guard 1 viagb 100] - y1 - y2
 paint_box metal1 [expr {$x_rl - 0.125}] [expr {$track(B) - 0.16}] [expr {$x_rl + 0.125}] [expr {$y2 - 0.6}]
 set y_lr [expr {$y1 + 2.4}]
 via1_at $x_rl $y_lr
@@ -284,7 +343,7 @@ foreach side {-1 1} {
 set x_hb_cap [expr {$x_cap - 1}]
 paint_box metal1 [expr {$x_hb_cap - 0.115}] [expr {$y2 - 0.51}] [expr {$x_hb_cap + 0.115}] [expr {$track(A) + 0.16}]
 
-lassign [place -edge top XMCL $x_cap $vdd_y sky130_fd_pr__pfet_01v8 \
+lassign [place -edge top XMCL $x_cap $vdd_y sky130_fd_pr__pfet_01v8_lvt \
     w 3 l 4 nf 1 guard 1 topc 0 botc 1 viagt 100] - y1 - y2
 foreach side {-1 1} {
     set xs [expr {$x_cap + $side * 2.145}]
@@ -293,7 +352,7 @@ foreach side {-1 1} {
 set x_lb_cap [expr {$x_cap + 1}]
 paint_box metal1 [expr {$x_lb_cap - 0.115}] [expr {$track(B) - 0.16}] [expr {$x_lb_cap + 0.115}] [expr {$y1 + 0.515}]
 
-wire B $x_lbinv $x_lb_cap [expr {$x_wdl - 0.485}] $x_rl
+wire B $x_lbs $x_lbinv $x_lb_cap [expr {$x_wdl - 0.485}] $x_rl
 
 # ==============================================================================
 # Carrier high watchdog
@@ -385,19 +444,15 @@ p_riser $x 1 1 $track(A)
 n_bridge $x_nand_ok $x_nand_in
 
 set x $x_nand_in
-pair XMNA XMPA $x 2 4
-to_vdd $x -1
-bar $x 1 2 4
+pair2 XMNA XMPA $x 2
 
 wire C $x_snub_ok $x_nand_ok [expr {$x_ok + 0.485}]
 wire D $x_wdl $x_nand_in $x_wdh
 
 # first inverter
 set x $x_inv1
-pair XMN1 XMP1 $x 1.6 4
+pair2 XMN1 XMP1 $x 1.6
 to_vss $x -1
-to_vdd $x -1
-bar $x 1 1.6 4
 wire A [expr {$x_nand_ok + 0.485}] $x_inv1 [expr {$x_nand_in + 0.485}]
 
 # second inverter, four PMOS fingers with a metal2 drain bar

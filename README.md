@@ -28,39 +28,40 @@ The figures below come from `signoff run signoff/ocotillo_pa.toml`, with every b
 
 | Row | Limit | tt | ss, 1.62 V, -20 C | ff, 1.98 V, 85 C | Bench | Status |
 |---|---|---|---|---|---|---|
-| Output power | at least +3 dBm | +7.94 dBm | +6.72 dBm | +8.63 dBm | trim | met |
-| Overall efficiency | at least 40 % | 57.2 % | 55.5 % | 57.0 % | trim | met |
-| Drain peak, 2:1 VSWR, enable to disable | at most 9.5 V | 9.00 V | 8.90 V | 8.54 V | vswr | met |
+| Output power | at least +3 dBm | +7.94 dBm | +6.72 dBm | +8.71 dBm | trim | met |
+| Overall efficiency | at least 40 % | 57.0 % | 55.4 % | 56.5 % | trim | met |
+| Drain peak, 2:1 VSWR, enable to disable | at most 9.5 V | 9.00 V | 8.90 V | 8.78 V | vswr | met |
 | Settle to 1 dB after enable | at most 50 ns | 9.9 ns | 9.9 ns | 9.9 ns | trim | met |
-| Power-down current at 85 C | at most 1 uA | 0.022 uA | 0.003 uA | 0.25 uA | sleep | met |
-| Idle current (en, sleep low) at 85 C | at most 1 uA | 0.026 uA | 0.004 uA | 0.25 uA | sleep | met |
-| Asleep with the carrier running, at 85 C | at most 1 uA | 0.025 uA | 0.006 uA | 0.26 uA | sleep | met |
-| Trim code | 1 to 6 | 2 | 2 | 4 | trim | met |
-| Drain voltage at turn-on | at most 0.15 VDD | 0.060 VDD | 0.034 VDD | 0.005 VDD | trim | met |
+| Power-down current at 85 C | at most 1 uA | 0.017 uA | 0.003 uA | 0.15 uA | sleep | met |
+| Idle current (en, sleep low) at 85 C | at most 1 uA | 0.027 uA | 0.004 uA | 0.26 uA | sleep | met |
+| Asleep with the carrier running, at 85 C | at most 1 uA | 0.021 uA | 0.006 uA | 0.15 uA | sleep | met |
+| Trim code | 1 to 6 | 2 | 2 | 3 | trim | met |
+| Drain voltage at turn-on | at most 0.15 VDD | 0.058 VDD | 0.032 VDD | 0.021 VDD | trim | met |
+| Drain voltage at turn-on, ff models and passives at 1.62 V and -20 C | at most 0.15 VDD | | | 0.103 VDD (code 3) | trim | met |
 | Total supply power | at most 14 mW (tt) | 10.9 mW | | | trim | met |
-| Whole macro at code 4 (extracted blocks) | at least +3 dBm | +7.63 dBm | +6.37 dBm | +8.63 dBm | carrier | met |
-| Overall efficiency, 5 mismatch samples | at least 40 % | 57.17 to 57.21 % | | | trim | met |
+| Whole macro at code 4 (extracted blocks) | at least +3 dBm | +7.63 dBm | +6.37 dBm | +8.60 dBm | carrier | met |
+| Overall efficiency, 5 mismatch samples | at least 40 % | 56.92 to 56.99 % | | | trim | met |
 | Code, 5 mismatch samples | 1 to 6 | 2 in every sample | | | trim | met |
-| Turn-on, 5 mismatch samples | at most 0.15 VDD | 0.055 to 0.073 VDD | | | trim | met |
+| Turn-on, 5 mismatch samples | at most 0.15 VDD | 0.050 to 0.066 VDD | | | trim | met |
 | Switch gate during power-up | at most 0.3 V | 0.017 V | 0.017 V | 0.018 V | startup | met |
-| Sleep raised mid-burst | at most 9.5 V | 8.98 V | 8.87 V | 8.54 V | midburst | met |
-| Carrier stops high mid-burst, every load | at most 9.5 V | 8.99 V | 8.89 V | 8.54 V | faults | met |
-| Carrier stops low mid-burst, every load | at most 9.5 V | 8.98 V | 8.87 V | 8.54 V | faults | met |
-| Carrier pauses low one period, every load | at most 9.5 V | 8.98 V | 8.89 V | 8.54 V | faults | met |
-| Carrier pauses low two periods, every load | at most 9.5 V | 8.99 V | 8.89 V | 8.54 V | faults | met |
-| Snubber gate after a burst, highest | at most 1.98 V | 2.005 V | 2.002 V | 2.005 V | vswr | unmet, pending |
-| Snubber gate after a burst, lowest | at least -0.3 V | -0.064 V | -0.060 V | -0.074 V | vswr | met |
-| Code, 80 fF / 120 fF at the drain | 1 to 6 | 3 / 1 | 4 / 1 | 4 / 2 | trim | met |
-| Turn-on, 80 fF / 120 fF at the drain | at most 0.15 VDD | 0.058 / 0.057 | 0.049 / 0.029 | 0.014 / 0.015 | trim | met |
-| Second harmonic (stretch) | at least 30 dB | 24.6 dB | 25.0 dB | 25.1 dB | trim | unmet stretch |
+| Sleep raised mid-burst | at most 9.5 V | 8.98 V | 8.87 V | 8.77 V | midburst | met |
+| Carrier stops high mid-burst, every load | at most 9.5 V | 8.99 V | 8.89 V | 8.77 V | faults | met |
+| Carrier stops low mid-burst, every load | at most 9.5 V | 8.98 V | 8.87 V | 8.77 V | faults | met |
+| Carrier pauses low one period, every load | at most 9.5 V | 8.99 V | 8.89 V | 8.77 V | faults | met |
+| Carrier pauses low two periods, every load | at most 9.5 V | 8.99 V | 8.89 V | 8.77 V | faults | met |
+| Snubber gate after a burst, highest | at most 1.98 V | 2.004 V | 2.002 V | 2.007 V | vswr | unmet, pending |
+| Snubber gate after a burst, lowest | at least -0.3 V | -0.065 V | -0.060 V | -0.072 V | vswr | met |
+| Code, 80 fF / 120 fF at the drain | 1 to 6 | 3 / 1 | 2 / 1 | 4 / 2 | trim | met |
+| Turn-on, 80 fF / 120 fF at the drain | at most 0.15 VDD | 0.057 / 0.056 | 0.044 / 0.027 | 0.020 / 0.021 | trim | met |
+| Second harmonic (stretch) | at least 30 dB | 24.6 dB | 25.0 dB | 24.8 dB | trim | unmet stretch |
 | Drain efficiency (stretch) | at least 60 % (tt) | 65.0 % | | | trim | met |
-| Bursts sequenced by pa_ctrl, output power | at least +3 dBm | +7.95 dBm | +6.75 dBm | +8.84 dBm | burst | met |
-| Bursts ended by tx_req and by reset, drain peak | at most 9.5 V | 7.05 V | 6.09 V | 7.91 V | burst | met |
-| Model against transistors, output power | at most 0.5 dB | 0.047 dB | 0.085 dB | 0.053 dB | model | met |
+| Bursts sequenced by pa_ctrl, output power | at least +3 dBm | +7.95 dBm | +6.75 dBm | +8.82 dBm | burst | met |
+| Bursts ended by tx_req and by reset, drain peak | at most 9.5 V | 7.06 V | 6.09 V | 7.89 V | burst | met |
+| Model against transistors, output power | at most 0.5 dB | 0.048 dB | 0.084 dB | 0.044 dB | model | met |
 | Controller bench failures, unknown outputs after reset | none | 0, 0 | | | logic | met |
 | Controller routing violations, slack slow / fast with 5 % derate | none, at least 0 ns | 0, 1.013 / 0.178 ns | | | flow | met |
 
-The trim bench also prints the codes within 0.05 points of the efficiency top at the search point, with the turn-on voltage of each at the corner's own supply and temperature (figures plateau_codes and plateau_zvs_ratio). The block table below and the corner crossings record (`doc/crossings.rst`) come from the previous revision (R = 185 ohm) and were not rerun on this one, and neither were the long model records; both stand on the pending list.
+The trim bench also prints the codes within 0.05 points of the efficiency top at the search point, with the turn-on voltage of each at the corner's own supply and temperature (figures plateau_codes and plateau_zvs_ratio). The trim bench also holds the turn-on row at the four ends of the supply and temperature range on each process corner (datasheet, section 5.3). The corner crossings record (`doc/crossings.rst`) comes from the previous revision (R = 185 ohm) and was not rerun on this one, and neither were the long model records; both stand on the pending list.
 
 Each drawn block also has a configuration of kind analog with zero DRC errors, an LVS match and one row on that block alone, from its extraction at the three corners.
 
@@ -68,10 +69,10 @@ Each drawn block also has a configuration of kind analog with zero DRC errors, a
 |---|---|---|---|---|---|
 | pa_switch | on-resistance at full gate drive | at most 32 ohm | 13.96 ohm | 15.63 ohm | 13.87 ohm |
 | pa_trim | lowest bank Q over the codes at 403.5 MHz | at least 25 | 59.5 | 46.5 | 69.8 |
-| pa_driver | slower switch gate edge, 10 to 90 % | at most 150 ps | 111.6 ps | 147.5 ps | 112.2 ps |
-| pa_buffer | output duty cycle into the driver input | 45 to 55 % | 50.5 % | 51.0 % | 50.0 % |
+| pa_driver | slower switch gate edge, 10 to 90 % | at most 150 ps | 105.6 ps | 136.1 ps | 101.0 ps |
+| pa_buffer | output duty cycle into the driver input | 45 to 55 % | 50.5 % | 51.2 % | 50.5 % |
 | pa_clamp | gate to vss with sleep high | at most 2000 ohm | 387 ohm | 418 ohm | 380 ohm |
-| ocotillo_pa (drawn macro) | carrier power, code 4 | at least +3 dBm | +7.96 dBm | +6.75 dBm | +8.92 dBm |
+| ocotillo_pa (drawn macro) | carrier power, code 4 | at least +3 dBm | +7.63 dBm | +6.37 dBm | +8.60 dBm |
 
 Every row that is not met stands in `signoff/pending` with its best figure and reason. CI prints that list. The corner crossings run outside CI is recorded in `doc/crossings.rst`, and the long records on the model in `doc/records.rst`.
 
