@@ -200,7 +200,7 @@ The macro has the pins below. Logic inputs are 1.8 V CMOS levels.
      - Function
    * - rf_in
      - input
-     - carrier, rail to rail, 50 ohm source
+     - carrier, rail to rail, 50 % duty and 100 ps edges from a 50 ohm source, as in every figure of this datasheet; a carrier of 45 % duty fails the turn-on row at tt (section 4.5)
    * - en
      - input
      - high to transmit
@@ -245,6 +245,8 @@ The drain rises while the switch is off, peaks near 3.5 VDD and returns to zero 
 
 The snubber gate is high whenever the switch is not being driven, so the snubber loads the drain in the same edge that stops the drive: when en falls, when sleep rises, when the carrier has stayed high for about 3.9 ns, or when it has stayed low for about 1.9 ns (tt, 1.8 V). Its 3.7 pF MIM blocks DC, so it may stay on between bursts and asleep with no feed current. A carrier held high is also cut off at the switch gate by the same watchdog, so the feed current cannot run away.
 
+The two watchdogs bound a carrier that stops high or low mid-burst and a carrier that pauses low for one or two periods and then resumes. They do not bound a high half that lasts longer than normal, after which the carrier runs on (section 4.5).
+
 4.4 Power-down
 --------------
 
@@ -253,7 +255,7 @@ Sleep enters the run permission of the driver directly and also drives the clamp
 4.5 Sequencing
 --------------
 
-The macro needs the following from its controller, and pa_ctrl provides each. The rows named cover what happens at the macro when the rule is broken.
+The macro needs the following from its controller and from the carrier source. pa_ctrl provides the first four, and the carrier source must provide the last two. The rows named cover what happens at the macro when the rule is broken.
 
 .. list-table::
    :header-rows: 1
@@ -268,7 +270,11 @@ The macro needs the following from its controller, and pa_ctrl provides each. Th
    * - the trim code changes only while asleep
      - burst bench (reset returns the code to 4 during the ring-down)
    * - en falls when the carrier is lost
-     - stuck_carrier_high, stuck_carrier_low, carrier_pause_one and carrier_pause_two, into every load (the watchdogs act within a few nanoseconds, before any controller)
+     - stuck_carrier_high, stuck_carrier_low, carrier_pause_one and carrier_pause_two, into every load (the watchdogs act within a few nanoseconds, before any controller, on a carrier that stops high or low or pauses low)
+   * - the carrier has 50 % duty and 100 ps edges
+     - every row, from the carrier of ``benches/pa_bench.spice``. At tt and code 2 a carrier of 45 % duty puts the drain at 0.34 VDD at turn-on against 0.15 VDD (1.05 VDD at 40 %), while 47 % and 48 % still meet at 0.118 and 0.040 VDD (scratch deck with that bench's carrier at other duties, extracted blocks). The pa_buffer row's 45 to 55 % is a budget on the buffer's output, not a tolerance of the macro
+   * - the carrier never holds a high half longer than normal and then runs on
+     - no row, because the macro fails it. At ss, 1.98 V and -20 C, code 2, into the 0 degree 2:1 load, one extra high period mid-burst followed by the running carrier drives the drain to 11.3 V, past the nfet_g5v0d10v5's 10.5 V rating (9.8 V at ff and 85 C with code 3, 9.7 V at tt, scratch deck on the extracted blocks). The switch conducts for the whole long half, the stuck-high watchdog turns the snubber on as the carrier falls, the snubber is released when the carrier rises 1.2 ns later while the drain still sits at 4 to 5 V, the switch turns on hard, and the next off state rings past the rating
 
 5 Trim
 ======
@@ -724,6 +730,10 @@ Each block is drawn by its own short Magic Tcl script in ``layout/`` from the ki
 11 Limits of this revision
 ==========================
 
-The figures of this revision come from the extracted blocks, and the rows that miss stand in ``signoff/pending``. The efficiency top of the 1.8 V, 25 C code search is flat to a few hundredths of a point over several codes, so the chosen code wanders by up to two codes between corners. At ff it ends on code 0, below the 1 to 6 window (also with 120 fF at the drain), and at ss, 1.62 V and -20 C the drain is 0.17 VDD above zero at turn-on, against 0.15 VDD. The same two misses appear at four of the corner crossings (``doc/crossings.rst``), and pa_driver's gate rise is 158 ps at sf, 1.62 V and -20 C against its 150 ps budget. A carrier that stops low at ss rings the drain to 10.0 V before the stuck-low watchdog turns the snubber on. The snubber gate rises 24 to 37 mV above its 1.98 V supply for a few hundred picoseconds after a burst. The second harmonic is 26 to 27 dB below the carrier against a 30 dB goal.
+The figures of this revision come from the extracted blocks, and every row that misses stands in ``signoff/pending``. The snubber gate rises to 2.002 to 2.007 V, above its 1.98 V supply, for a few hundred picoseconds after a burst, from the snubber NMOS's gate-drain overlap while its current ramps (design failure 12, three attempts). The second harmonic is 24.6 to 25.0 dB below the carrier against the 30 dB stretch goal. The turn-on row holds at ff with 1.62 V and -20 C (0.103 VDD at code 3, row zvs_ff_1v62_m20c) and at the four ends of the supply and temperature range of every process corner (section 5.3).
 
-The model holds no driver, buffer or watchdog, so its records give drain efficiency, and they hold the snubber only in the burst spectrum. Its body diode carries up to 40 % more current than the extracted switch at -0.7 V. Among the model records, the drain peak at 3:1 and 270 degrees at ff is 9.52 V, and the tank inductor must hold tighter than -5 % (section 7). pa_ctrl needs its clock whenever sleep is low, and has no clock-free path from a lost carrier to en.
+The macro needs a carrier of 50 % duty with 100 ps edges, and a carrier of 45 % duty fails the turn-on row at tt. The carrier must never hold a high half longer than normal and then run on, because one extra high period drives the drain to 11.3 V at ss, past the switch's 10.5 V rating, and no watchdog bounds that case (section 4.5).
+
+The corner crossings (``doc/crossings.rst``) were not rerun by ``make crossings`` on this revision, and the long model records (sections 7 and 9, ``doc/records.rst``) come from the previous revision (R = 185 ohm, the earlier driver and tank). Both stand in ``signoff/pending``. Trim runs by ``signoff sim`` on this layout at four of the crossings read 0.007 to 0.101 VDD at codes 2 and 3, and the driver's gate edge at sf, 1.62 V and -20 C is 145.6 ps against its 150 ps budget.
+
+The model holds no driver, buffer or watchdog, so its records give drain efficiency, and they hold the snubber only in the burst spectrum. Its body diode carries up to 40 % more current than the extracted switch at -0.7 V. pa_ctrl needs its clock whenever sleep is low, and has no clock-free path from a lost carrier to en.

@@ -238,3 +238,8 @@ The drawn macro was reviewed on its own extraction, wiring included, with the pr
      - high
      - hvt PMOS moved out of the kit's weak ff bin, watchdog re-centred (design failure 26).
      - Row zvs_ff_1v62_m20c.
+   * - 32
+     - The datasheet asked only for a rail-to-rail carrier, though 45 % duty fails turn-on and a long high half that runs on overstresses the switch.
+     - medium
+     - Carrier rules stated.
+     - Datasheet sections 3, 4.5 and 11.

@@ -2,7 +2,7 @@
 
 Ocotillo PA is a class-E power amplifier hard macro on SKY130 for the 403.5 MHz (MICS band) FSK telemetry transmitter of an implantable and wearable monitoring chip. It runs from one 1.8 V rail and delivers +7.9 dBm into 50 ohm at the typical corner, through an off-chip feed inductor, series tank and L-match. The switch is driven rail to rail with no bias network, so the output is within 1 dB of its final value four carrier cycles after enable. Asleep, and idle between bursts, the macro draws leakage only.
 
-The technique that sets the design apart is a production-trimmed drain shunt capacitance. A 3-bit binary MIM bank on the drain is set once per part, at 1.8 V and 25 C, to the code of highest overall efficiency, which places the switch's turn-on at zero drain voltage against the MIM's process spread and the pad capacitance. A snubber (a MIM, a resistor and a 5 V NMOS in series) loads the drain whenever the switch is not being driven, whether en has fallen, sleep has risen or the carrier has stopped, so that the energy left in the feed inductor and the tank does not ring the held-off drain past the device rating. Its MIM blocks DC, so it draws no current in any state.
+The technique that sets the design apart is a production-trimmed drain shunt capacitance. A 3-bit binary MIM bank on the drain is set once per part, at 1.8 V and 25 C, to the code of highest overall efficiency, which places the switch's turn-on at zero drain voltage against the MIM's process spread and the pad capacitance. A snubber (a MIM, a resistor and a 5 V NMOS in series) loads the drain whenever the switch is not being driven, whether en has fallen, sleep has risen, or the carrier has stopped high or low or paused low, so that the energy left in the feed inductor and the tank does not ring the held-off drain past the device rating. Its MIM blocks DC, so it draws no current in any state. Every figure assumes a rail-to-rail carrier of 50 % duty with 100 ps edges, and a carrier that holds a high half longer than normal and then runs on overstresses the switch, so the carrier source must never produce one (datasheet, section 4.5).
 
 ## 1 Block diagram
 
@@ -70,7 +70,7 @@ Each drawn block also has a configuration of kind analog with zero DRC errors, a
 | pa_switch | on-resistance at full gate drive | at most 32 ohm | 13.96 ohm | 15.63 ohm | 13.87 ohm |
 | pa_trim | lowest bank Q over the codes at 403.5 MHz | at least 25 | 59.5 | 46.5 | 69.8 |
 | pa_driver | slower switch gate edge, 10 to 90 % | at most 150 ps | 105.6 ps | 136.1 ps | 101.0 ps |
-| pa_buffer | output duty cycle into the driver input | 45 to 55 % | 50.5 % | 51.2 % | 50.5 % |
+| pa_buffer | output duty cycle into the driver input, a budget on the buffer and not a carrier tolerance | 45 to 55 % | 50.5 % | 51.2 % | 50.5 % |
 | pa_clamp | gate to vss with sleep high | at most 2000 ohm | 387 ohm | 418 ohm | 380 ohm |
 | ocotillo_pa (drawn macro) | carrier power, code 4 | at least +3 dBm | +7.63 dBm | +6.37 dBm | +8.60 dBm |
 
