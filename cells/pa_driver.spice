@@ -47,7 +47,7 @@ XMNH2  h_b  h    vss  vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.121
 * (tt, 1.98 V), before the drain's second pulse when the switch misses its
 * turn-on
 XMPL   lr   in   vdd  vdd  sky130_fd_pr__pfet_01v8      w=4     l=0.15  ad=1.16    as=1.16    pd=8.58  ps=8.58  $ small against the resistor
-XRL    lr   lb   vss  sky130_fd_pr__res_high_po  w=0.35  l=10.5                                                     $ 11.4 kohm, no trip below 1.12 normal low halves at ff, snubber on within 2.0 ns at ss
+XRL    lr   lb   vss  sky130_fd_pr__res_high_po  w=0.35  l=10.5                                                     $ 11.4 kohm, no trip below 1.12 normal low halves at ff, snubber on within 2.0 ns at ss and 1.98 V
 XMNL   lb   in   vss  vss  sky130_fd_pr__nfet_01v8      w=2     l=0.15  ad=0.58    as=0.58    pd=4.58  ps=4.58  $ full reset in a carrier high half
 XMCL   vdd  lb   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  w=3     l=4     ad=0.87    as=0.87    pd=6.58  ps=6.58  $ about 90 fF at lb = 0, less near the trip
 XMPL1  l_b  lb   vdd  vdd  sky130_fd_pr__pfet_01v8      w=3     l=0.15  ad=0.87    as=0.87    pd=6.58  ps=6.58  $ Schmitt pull-up, off asleep with lb at vdd

@@ -210,7 +210,7 @@ The first faults run failed because the stop time of a paused-carrier run was no
 
 The trim bench on the ff corner's models and passives held at 1.62 V and -20 C chose code 4 and read 0.193 VDD at turn-on, with the snubber gate at 1.64 V in every cycle (row zvs_ff_1v62_m20c, ``signoff sim`` of the trim bench on the extracted blocks, 0.214 VDD on the extracted macro). The carrier at the buffer output rose in 0.33 ns and fell in 0.10 ns, so the stuck-low watchdog's timing node kept charging into each high half, past the threshold of its inverter, and the switch gate pulse shrank to 45 % of the period.
 
-The cause of the slow edges is a model bin of the kit. At ff, a pfet_01v8_hvt finger of 3.5 to 5.5 um carries as little as 33 to 65 uA/um against 76 at tt and 62 at ss (DC at Vgs = -1.62 V, Vds = -0.8 V, -20 C), while narrower and wider fingers carry more at ff than at tt. The buffer's output PMOS and the 4 um PMOS of the enable gate and of the first inverter sat in that bin. Those three PMOS are now two 2 um fingers each. The second inverter's 6 um fingers lie at the edge of the dip (68 against 76 uA/um) and were left as they are. With that alone (attempt 1 below) the gate pulse at ff, 1.62 V and -20 C is 49.4 % of the period and the carrier rises in 0.22 ns, but the watchdog still reached its threshold in every cycle. The watchdog's MOS capacitor, inverted to vdd, lost its capacitance as the timing node rose at low supply, and its 6:1 inverter's threshold moved by 0.1 V over temperature, so the trip came earliest where the carrier is slowest. The window is narrow: no trip for a low half somewhat longer than normal at ff, and the snubber on before the drain's second pulse at ss, where a snubber 2.0 ns after the last falling carrier edge lets the 0 degree 2:1 load ring to 9.5 V at 1.98 V. That is barely more than the resistor's corner spread (12.9 kohm at ff and 16.1 kohm at ss against 14.6 kohm at tt, -20 C).
+The cause of the slow edges is a model bin of the kit. At ff, a pfet_01v8_hvt finger of 3.5 to 5.5 um carries as little as 33 to 65 uA/um against about 76 at tt and 62 at ss (DC at Vgs = -1.62 V, Vds = -0.8 V, -20 C), while narrower and wider fingers carry more at ff than at tt. The buffer's output PMOS and the 4 um PMOS of the enable gate and of the first inverter sat in that bin. Those three PMOS are now two 2 um fingers each. The second inverter's 6 um fingers lie at the edge of the dip (68 against 76 uA/um) and were left as they are. With that alone (attempt 1 below) the gate pulse at ff, 1.62 V and -20 C is 49.4 % of the period and the carrier rises in 0.22 ns, but the watchdog still reached its threshold in every cycle. The watchdog's MOS capacitor, inverted to vdd, lost its capacitance as the timing node rose at low supply, and its 6:1 inverter's threshold moved by 0.1 V over temperature, so the trip came earliest where the carrier is slowest. The window is narrow: no trip for a low half somewhat longer than normal at ff, and the snubber on before the drain's second pulse at ss, where a snubber 2.0 ns after the last falling carrier edge lets the 0 degree 2:1 load ring to 9.5 V at 1.98 V. That is barely more than the resistor's corner spread (12.9 kohm at ff and 16.1 kohm at ss against 14.6 kohm at tt, -20 C).
 
 The attempts were scratch runs of the extracted buffer, driver and switch with device sizes edited in the netlist, the drain held at 2 V, and a carrier with one stretched low half. "Margin" is the shortest low half, in normal halves, that turns the snubber on at ff, and "delay" the time from the last falling carrier edge to the snubber gate at VDD/2 when the carrier stops low.
 
@@ -234,4 +234,4 @@ The attempts were scratch runs of the extracted buffer, driver and switch with d
      - see below
      -
 
-The kept watchdog, drawn and extracted, has a margin of 1.12 at ff, 1.98 V and -20 C, the worst case found (1.17 to 1.27 at ff with 1.62 V or 85 C and at tt, -20 C). Its delay is 1.52 to 2.24 ns over tt, ss and ff, 1.62 to 1.98 V and -20 to 85 C, 1.75 ns at tt and 1.98 V and 1.86 ns at ss, 1.98 V and -20 C. The stuck-high cut, unchanged, comes 3.08 to 5.64 ns after the carrier rises over the same range, and the gate pulse is 47.8 to 49.9 % of the period. With the carrier stopped low, the drain's second pulse stays at or below its first at every load tested (8.26 V at ss, 1.98 V, -20 C into the 0 degree load, as before). The lvt capacitor keeps its capacitance until the timing node is within about 0.7 V of vdd, sooner lost at ss than at ff, which narrows the spread, and the Schmitt trigger gives the snubber gate its edge 0.12 to 0.3 ns after the threshold. In normal running the snubber gate stays below 0.06 V at ff, 1.62 V and -20 C, and the turn-on voltage there is 0.103 VDD at code 3.
+The kept watchdog, drawn and extracted, has a margin of 1.12 at ff, 1.98 V and -20 C, the worst case found (1.17 to 1.27 at ff with 1.62 V or 85 C and at tt, -20 C). Its delay is 1.52 to 2.24 ns over tt, ss and ff, 1.62 to 1.98 V and -20 to 85 C, 1.75 ns at tt and 1.98 V and 1.86 ns at ss, 1.98 V and -20 C. The stuck-high cut, unchanged, comes 3.08 to 5.64 ns after the carrier rises over the same range, and the gate pulse is 47.8 to 49.9 % of the period. With the carrier stopped low, the drain's second pulse stays within 0.2 V of its first at every load and corner tested, and the stuck-low row reads 8.77 to 8.98 V into every load (8.26 V at ss, 1.98 V, -20 C into the 0 degree load, as before). The lvt capacitor keeps its capacitance until the timing node is within about 0.7 V of vdd, sooner lost at ss than at ff, which narrows the spread, and the Schmitt trigger gives the snubber gate its edge 0.12 to 0.26 ns after the threshold. In normal running the snubber gate stays below 0.06 V at ff, 1.62 V and -20 C, and the turn-on voltage there is 0.103 VDD at code 3.
