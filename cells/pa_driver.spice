@@ -50,9 +50,9 @@ XMPL   lr   in   vdd  vdd  sky130_fd_pr__pfet_01v8      w=4     l=0.15  ad=1.16 
 XRL    lr   lb   vss  sky130_fd_pr__res_high_po  w=0.35  l=10.5                                                     $ 11.4 kohm, no trip below 1.12 normal low halves at ff, snubber on within 2.0 ns at ss and 1.98 V
 XMNL   lb   in   vss  vss  sky130_fd_pr__nfet_01v8      w=2     l=0.15  ad=0.58    as=0.58    pd=4.58  ps=4.58  $ full reset in a carrier high half
 XMCL   vdd  lb   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  w=3     l=4     ad=0.87    as=0.87    pd=6.58  ps=6.58  $ about 90 fF at lb = 0, less near the trip
-XMPL1  l_b  lb   vdd  vdd  sky130_fd_pr__pfet_01v8      w=3     l=0.15  ad=0.87    as=0.87    pd=6.58  ps=6.58  $ Schmitt pull-up, off asleep with lb at vdd
+XMPL1  l_b  lb   vdd  vdd  sky130_fd_pr__pfet_01v8      w=3     l=0.15  ad=0.87    as=0.87    pd=6.58  ps=6.58  $ Schmitt pull-up, only 3 um since it leaks asleep with lb at vdd
 XMNL1  l_b  lb   ls   vss  sky130_fd_pr__nfet_01v8      w=2     l=0.15  ad=0.58    as=0.58    pd=4.58  ps=4.58  $ with XMNL2 against XMNL3, rising threshold near 1.1 V
-XMNL2  ls   lb   vss  vss  sky130_fd_pr__nfet_01v8      w=2     l=0.15  ad=0.58    as=0.58    pd=4.58  ps=4.58
+XMNL2  ls   lb   vss  vss  sky130_fd_pr__nfet_01v8      w=2     l=0.15  ad=0.58    as=0.58    pd=4.58  ps=4.58  $ as XMNL1
 XMNL3  vdd  l_b  ls   vss  sky130_fd_pr__nfet_01v8      w=1     l=0.15  ad=0.29    as=0.29    pd=2.58  ps=2.58  $ feedback, so l_b snaps low once lb passes the threshold
 
 * ==============================================================================

@@ -43,15 +43,9 @@ place XMPS $nand_x  [expr {$vdd_y - 0.865}] {*}$pmos w 0.42
 place XMP1 0        [expr {$vdd_y - 1.405}] {*}$pmos w 1.5
 
 # The output PMOS is two 2 um fingers, its left n-well edge where a single
-# finger's would be. Its first finger takes the gate from below and its
-# second from above, so a metal1 strap runs round its right side.
+# finger's would be.
 set out_x [expr {$pitch + 0.26}]
-lassign [place -edge top XMP2 $out_x $vdd_y sky130_fd_pr__pfet_01v8_hvt \
-    w 2 l 0.15 nf 2 guard 1 topc 1 botc 1 viagt 100] - y1 - y2
-set p_bot [expr {$y2 - 2.83}]
-set p_top [expr {$y2 - 0.83}]
-set pad_bot [expr {$y2 - 3.15}]
-set pad_top [expr {$y2 - 0.51}]
+lassign [pmos_two_fingers XMP2 $out_x $vdd_y sky130_fd_pr__pfet_01v8_hvt] p_bot p_top pad_bot
 
 # ==============================================================================
 # Wiring
@@ -83,24 +77,10 @@ foreach x [list $sleep_x 0] {
     paint_box metal1 [expr {$x + 0.37}] 0.475 [expr {$x + 0.6}] [expr {$vdd_y - 0.475}]
 }
 
-# Output PMOS: the middle strip (out) down to the NMOS drain on metal2, the
-# outer strips to the rail, the left one on metal1 and the right one on
-# metal2 under the top gate strap.
+# output PMOS drain (out) down to the NMOS drain on metal2
 set out_wire_x [expr {$out_x + 0.01}]
-column_via $out_x [expr {$p_bot + 0.26}] [expr {$p_top - 0.26}]
 paint_box metal2 [expr {$out_wire_x - 0.16}] 1.14 [expr {$out_wire_x + 0.16}] [expr {$p_top - 0.23}]
 via1_at $out_wire_x 1.3
-paint_box metal1 [expr {$out_x - 0.595}] $p_top [expr {$out_x - 0.365}] [expr {$vdd_y - 0.05}]
-set s2_x [expr {$out_x + 0.48}]
-column_via $s2_x [expr {$p_bot + 0.26}] [expr {$p_top - 0.26}]
-paint_box metal2 [expr {$s2_x - 0.16}] [expr {$p_bot + 0.23}] [expr {$s2_x + 0.16}] [expr {$vdd_y + 0.16}]
-via1_at $s2_x $vdd_y
-
-# gate strap from the top pad round the right side to the bottom pad
-set strap_x [expr {$out_x + 0.965}]
-paint_box metal1 [expr {$out_x + 0.095}] [expr {$pad_top - 0.115}] [expr {$strap_x + 0.115}] [expr {$pad_top + 0.115}]
-paint_box metal1 [expr {$strap_x - 0.115}] [expr {$pad_bot - 0.115}] [expr {$strap_x + 0.115}] [expr {$pad_top + 0.115}]
-paint_box metal1 [expr {$out_x - 0.385}] [expr {$pad_bot - 0.115}] [expr {$strap_x + 0.115}] [expr {$pad_bot + 0.115}]
 
 # gates: sleep, sleep_b, in, and mid
 paint_box metal1 [expr {$sleep_x - 0.115}] 1.12 [expr {$sleep_x + 0.115}] 7.3

@@ -120,38 +120,15 @@ proc pair {n_name p_name x wn wp {p_device sky130_fd_pr__pfet_01v8_hvt}} {
 }
 
 # Gate column whose hvt PMOS is two 2 um fingers, because a single 4 um
-# finger lies in the kit's 3 to 5 um bin, which is weak at ff. The first
-# finger takes the gate from below and the second from above, so a metal1
-# strap runs round the right side. The left source reaches the rail on
-# metal1 and the right one on metal2. The drain leaves on metal2 and drops
-# onto a bar that rises from the NMOS drain on the right.
+# finger lies in the kit's 3 to 5 um bin, which is weak at ff. The drain
+# leaves on metal2 and drops onto a bar that rises from the NMOS drain on
+# the right.
 proc pair2 {n_name p_name x wn} {
     global vdd_y
     nmos $n_name $x $wn
-    lassign [place -edge top $p_name $x $vdd_y sky130_fd_pr__pfet_01v8_hvt \
-        w 2 l 0.15 nf 2 guard 1 topc 1 botc 1 viagt 100] - y1 - y2
-    set strip_bot [expr {$y2 - 2.83}]
-    set strip_top [expr {$y2 - 0.83}]
-    set pad_bot [expr {$y2 - 3.15}]
-    set pad_top [expr {$y2 - 0.51}]
-    set strap [expr {$x + 0.965}]
+    lassign [pmos_two_fingers $p_name $x $vdd_y sky130_fd_pr__pfet_01v8_hvt] - strip_top pad_bot
     set drop [expr {$pad_bot - 0.415}]
-
-    # gate
     paint_box metal1 [expr {$x - 0.115}] [expr {$wn + 0.75}] [expr {$x + 0.115}] [expr {$pad_bot + 0.115}]
-    paint_box metal1 [expr {$x - 0.385}] [expr {$pad_bot - 0.115}] [expr {$strap + 0.115}] [expr {$pad_bot + 0.115}]
-    paint_box metal1 [expr {$strap - 0.115}] [expr {$pad_bot - 0.115}] [expr {$strap + 0.115}] [expr {$pad_top + 0.115}]
-    paint_box metal1 [expr {$x + 0.095}] [expr {$pad_top - 0.115}] [expr {$strap + 0.115}] [expr {$pad_top + 0.115}]
-
-    # sources
-    paint_box metal1 [expr {$x - 0.595}] $strip_top [expr {$x - 0.365}] [expr {$vdd_y - 0.05}]
-    set s2 [expr {$x + 0.48}]
-    column_via $s2 [expr {$strip_bot + 0.26}] [expr {$strip_top - 0.26}]
-    paint_box metal2 [expr {$s2 - 0.16}] [expr {$strip_bot + 0.23}] [expr {$s2 + 0.16}] [expr {$vdd_y + 0.16}]
-    via1_at $s2 $vdd_y
-
-    # drain
-    column_via $x [expr {$strip_bot + 0.26}] [expr {$strip_top - 0.26}]
     paint_box metal2 [expr {$x - 0.16}] [expr {$drop - 0.16}] [expr {$x + 0.16}] [expr {$strip_top - 0.23}]
     paint_box metal2 [expr {$x - 0.16}] [expr {$drop - 0.16}] [expr {$x + 0.645}] [expr {$drop + 0.16}]
     via1_at [expr {$x + 0.485}] $drop

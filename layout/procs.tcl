@@ -72,3 +72,36 @@ proc column_via {x y1 y2 {width 0.26}} {
     paint_box metal1 [expr {$x - $half}] [expr {$y1 - 0.03}] [expr {$x + $half}] [expr {$y2 + 0.03}]
     paint_box via1   [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2
 }
+
+# Two-finger PMOS of 2 um fingers under the rail at vdd_y, centred on x. The
+# generator gives the first finger its gate pad below and the second above,
+# so a metal1 strap runs round the right side from one to the other. The
+# left source reaches the rail on metal1 and the right one on metal2, under
+# the strap, and the drain strip gets its via1 column. Returns the bottom and
+# top of the strips and the height of the bottom gate pad, for the drain's
+# metal2 and the gate line.
+proc pmos_two_fingers {name x vdd_y device} {
+    lassign [place -edge top $name $x $vdd_y $device \
+        w 2 l 0.15 nf 2 guard 1 topc 1 botc 1 viagt 100] - y1 - y2
+    set strip_bot [expr {$y2 - 2.83}]
+    set strip_top [expr {$y2 - 0.83}]
+    set pad_bot [expr {$y2 - 3.15}]
+    set pad_top [expr {$y2 - 0.51}]
+    set strap [expr {$x + 0.965}]
+
+    # gate strap
+    paint_box metal1 [expr {$x - 0.385}] [expr {$pad_bot - 0.115}] [expr {$strap + 0.115}] [expr {$pad_bot + 0.115}]
+    paint_box metal1 [expr {$strap - 0.115}] [expr {$pad_bot - 0.115}] [expr {$strap + 0.115}] [expr {$pad_top + 0.115}]
+    paint_box metal1 [expr {$x + 0.095}] [expr {$pad_top - 0.115}] [expr {$strap + 0.115}] [expr {$pad_top + 0.115}]
+
+    # sources
+    paint_box metal1 [expr {$x - 0.595}] $strip_top [expr {$x - 0.365}] [expr {$vdd_y - 0.05}]
+    set s2 [expr {$x + 0.48}]
+    column_via $s2 [expr {$strip_bot + 0.26}] [expr {$strip_top - 0.26}]
+    paint_box metal2 [expr {$s2 - 0.16}] [expr {$strip_bot + 0.23}] [expr {$s2 + 0.16}] [expr {$vdd_y + 0.16}]
+    via1_at $s2 $vdd_y
+
+    # drain
+    column_via $x [expr {$strip_bot + 0.26}] [expr {$strip_top - 0.26}]
+    return [list $strip_bot $strip_top $pad_bot]
+}
